@@ -1,0 +1,14 @@
+Heiquad supply power at rest
+.include $ROOT/benches/codes.inc
+.param fc=fc_typ qc=qc_typ cload=0.25p
+.include $ROOT/spice/heiquad.spice
+.include $ROOT/benches/dut.inc
+Vsp srcp vcm dc 0
+Vsn srcn vcm dc 0
+.control
+save v(vsup) i(vsup)
+tran 10n 15u
+let psup = -v(vsup)*i(vsup)*1e6
+meas tran power_uw avg psup from=12u to=15u
+.endc
+.end

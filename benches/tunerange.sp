@@ -1,0 +1,20 @@
+Heiquad tuning range at the end codes of fc
+.include $ROOT/benches/codes.inc
+.param fc=fc_typ qc=qc_typ cload=0.25p
+.include $ROOT/spice/heiquad.spice
+.include $ROOT/benches/dut.inc
+Vsp srcp vcm dc 0 ac 0.5
+Vsn srcn vcm dc 0 ac 0.5 180
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 127
+  alterparam fc=$code
+  reset
+  ac dec 400 300k 12Meg
+  let hbp = v(bpp) - v(bpn)
+  let hlp = v(lpp) - v(lpn)
+  wrdata tunerange_fc{$code}.txt hbp hlp
+end
+.endc
+.end

@@ -1,0 +1,127 @@
+"""ngspice runs of the filter for the command benches and the tools."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# corners outside signoff: name -> (mos, res and cap, vdd, temp)
+CORNERS = {
+    "tt": ("tt", "typ", 1.2, 27),
+    "ss_cold": ("ss", "wcs", 1.08, -20),
+    "ff_hot": ("ff", "bcs", 1.32, 85),
+    "ss_hot": ("ss", "wcs", 1.08, 85),
+    "ff_cold": ("ff", "bcs", 1.32, -20),
+    "ff_hot_low": ("ff", "bcs", 1.08, 85),
+}
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner_header(corner):
+    mos, passive, vdd, temp = CORNERS[corner]
+    models = KIT / "models"
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{mos}",
+        f".lib {models}/cornerRES.lib res_{passive}",
+        f".lib {models}/cornerCAP.lib cap_{passive}",
+        ".option reltol=1e-4 method=gear",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ])
+
+
+def typical_codes():
+    text = (ROOT / "benches" / "codes.inc").read_text()
+    found = dict(re.findall(r"\b(fc_typ|qc_typ)=(\d+)", text))
+    if set(found) != {"fc_typ", "qc_typ"}:
+        raise SimError("benches/codes.inc must set fc_typ and qc_typ")
+    return int(found["fc_typ"]), int(found["qc_typ"])
+
+
+def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None):
+    """A deck of the whole filter under the bench conditions, run inside signoff's command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+    if sources is None:
+        sources = ("Vsp srcp vcm dc 0 ac 0.5\n"
+                   "Vsn srcn vcm dc 0 ac 0.5 180")
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/heiquad.spice
+.include {ROOT}/benches/codes.inc
+.param fc={fc} qc={qc} cload={cload}
+.include {ROOT}/benches/dut.inc
+{sources}
+{analysis}
+.end
+"""
+
+
+def run(deck, folder, name="run"):
+    """Run a deck in batch mode with the kit's OSDI models; fail on any ngspice error."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = "\n".join(f"osdi '{KIT / 'osdi' / lib}'" for lib in OSDI)
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + init + "\n")
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"ngspice timed out on {folder / name}.sp") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"^Error|[Ee]rror:|interrupted|aborted|too small|[Tt]ransient op failed|measure .* failed", line)]
+    if result.returncode != 0 or bad:
+        raise SimError(f"ngspice failed on {folder / name}.sp: {bad[:3]}")
+    return log
+
+
+def _subcircuits():
+    cells = {}
+    for path in (ROOT / "spice").glob("*.spice"):
+        for match in re.finditer(r"^\.subckt (\S+)(.*?)^\.ends", path.read_text(), re.S | re.M):
+            cells[match.group(1)] = match.group(2)
+    return cells
+
+
+def mos_paths(instances, top="heiquad", prefix="xdut"):
+    """ngspice device paths of every MOS inside the named instances of the top."""
+    cells = _subcircuits()
+    if top not in cells:
+        raise SimError(f"no subcircuit {top} in spice/")
+    paths = []
+    for line in cells[top].splitlines():
+        words = line.split()
+        if not words or words[0] not in instances:
+            continue
+        cell = words[-1]
+        for inner in cells.get(cell, "").splitlines():
+            parts = inner.split()
+            model = next((p for p in parts[1:] if p.startswith("sg13_lv_")), None)
+            if parts and parts[0].startswith("XM") and model:
+                paths.append(f"@n.{prefix}.{words[0].lower()}.{parts[0].lower()}.n{model}")
+    found = {p.split(".")[2] for p in paths}
+    absent = [i for i in instances if i.lower() not in found]
+    if absent:
+        raise SimError(f"no MOS found in {absent}")
+    return paths
+
+
+def signoff_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SimError("SIGNOFF_DIR is not set (run through signoff)")
+    return pathlib.Path(folder)

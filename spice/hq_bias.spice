@@ -1,0 +1,112 @@
+* Bias: reference mirror, fp and Q DACs, gate lines and the CM reference
+.subckt hq_bias iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 qc0 qc1 qc2 qc3 vtail vtq vcasn vload vcm vdd vss
+
+* REFERENCE
+* cascoded, so every DAC unit works at the diode's own drain voltage. 64 DAC units, so one
+* unit carries iref/64 (0.16 uA at 10 uA).
+XMcr iref iref s1 vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMsr s1 vdd nref vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMref nref nref vss vss sg13_lv_nmos w=32u l=2u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u
+
+* FP DAC
+* master current is (32 + fc) units. Each branch has a series switch, the fixed one too.
+XMd32 d32 nref vss vss sg13_lv_nmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
+XMs32 dsum vdd d32 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMd0 d0 nref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMs0 dsum fc0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd1 d1 nref vss vss sg13_lv_nmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XMs1 dsum fc1 d1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd2 d2 nref vss vss sg13_lv_nmos w=2u l=2u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XMs2 dsum fc2 d2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd3 d3 nref vss vss sg13_lv_nmos w=4u l=2u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+XMs3 dsum fc3 d3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd4 d4 nref vss vss sg13_lv_nmos w=8u l=2u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+XMs4 dsum fc4 d4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd5 d5 nref vss vss sg13_lv_nmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
+XMs5 dsum fc5 d5 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMd6 d6 nref vss vss sg13_lv_nmos w=32u l=2u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u
+XMs6 dsum fc6 d6 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMcd pm iref dsum vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* MASTER
+* 8 PMOS units, 1.25 uA a unit at fc = 32
+XMpm pm pm vdd vdd sg13_lv_pmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+
+* TAIL LINE
+* 2 tail units at 2.5 uA, the same device as a cell's tail finger
+XMpt vtail pm vdd vdd sg13_lv_pmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XMnt vtail vtail vss vss sg13_lv_nmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+
+* LOAD LINE
+* a tail finger under a pair finger at vcm, so its drain sits where a cell's tail does, into
+* 4/3 of a fixed-load finger, so a fixed load carries 3/4 of a tail finger
+XMnl nl vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMnl2 vload vcm nl vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpl vload vload vdd vdd sg13_lv_pmos w=5.333u l=4u ng=1 as=1.813p ad=1.813p ps=11.35u pd=11.35u
+
+* Q DAC
+* nq sets 1/8 of a tail finger in each DAC unit, then the sum (12 + qc)/8 is mirrored 3:19
+* into 0.625 of a tail unit, so XG3's finger carries 0.6 (12 + qc)/19 of a tail finger. The
+* 0.6 leaves room for the node loss at BP, which adds to Gm3. The cascode
+* holds the DAC drains near nq, because these long devices still lose 20% a volt.
+XMpq1 nq pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMnq nq nq vss vss sg13_lv_nmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+XMq12 q12 nq vss vss sg13_lv_nmos w=15u l=2u ng=12 as=3.225p ad=2.85p ps=22.66u pd=19.56u
+XMr12 qsum vdd q12 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMq0 q0 nq vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMr0 qsum qc0 q0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMq1 q1 nq vss vss sg13_lv_nmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XMr1 qsum qc1 q1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMq2 q2 nq vss vss sg13_lv_nmos w=5u l=2u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
+XMr2 qsum qc2 q2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMq3 q3 nq vss vss sg13_lv_nmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+XMr3 qsum qc3 q3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcq pq iref qsum vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpq pq pq vdd vdd sg13_lv_pmos w=9.5u l=2u ng=19 as=1.88p ad=1.88p ps=17.52u pd=17.52u
+XMpo vtq pq vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
+XMnq2 vtq vtq vss vss sg13_lv_nmos w=0.78u l=2u ng=1 as=0.2652p ad=0.2652p ps=2.24u pd=2.24u
+
+* FIXED CURRENT
+* 8 DAC units into a PMOS unit, 1.25 uA that does not follow the fp code
+XMdf df nref vss vss sg13_lv_nmos w=4u l=2u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+XMcf pf iref df vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpf pf pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+
+* CM REFERENCE
+* replica of a pair finger on a tail finger whose source node is held at 1.25 uA x 160 kohm
+* of rppd (rhigh moves 25% over the corners),
+* so vcm is the pair's Vgs plus 0.2 V of tail headroom at every code and corner
+XMpc vcm pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMrc vcm vcm sr vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMtc sr vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMfc sr pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XRc1 sr rc vss rppd w=0.5u l=154u
+XRc2 rc vss vss rppd w=0.5u l=154u
+XCc vcm vss cap_cmim w=10u l=10u
+
+* CASCODE LINE
+* replica of a cascode finger whose source node is held at 2.25 times the tail headroom,
+* so the pair keeps 0.25 V across it and the cascode what is left of the pair's Vgs
+XMpk vcasn pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMrk vcasn vcasn dr vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtk dr vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMfk dr pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XRk1 dr dk1 vss rppd w=0.5u l=154u
+XRk2 dk1 dk2 vss rppd w=0.5u l=154u
+XRk3 dk2 dk3 vss rppd w=0.5u l=154u
+XRk4 dk3 dk4 vss rppd w=0.5u l=154u
+XRk5 dk4 vss vss rppd w=0.5u l=77u
+
+* WIRE LOADS
+Xw1 pm vss cparasitic c=20f
+Xw2 vtail vss cparasitic c=40f
+Xw3 vload vss cparasitic c=40f
+Xw4 vtq vss cparasitic c=10f
+Xw5 vcasn vss cparasitic c=40f
+Xw6 vcm vss cparasitic c=30f
+Xw7 pq vss cparasitic c=5f
+Xw8 nq vss cparasitic c=5f
+Xw11 qsum vss cparasitic c=5f
+Xw9 dsum vss cparasitic c=10f
+Xw10 nref vss cparasitic c=20f
+.ends hq_bias

@@ -1,0 +1,26 @@
+* Common-mode amplifier of node LP (CM loads of XG1, 16 units)
+.subckt hq_cmfb_lp outp outn vcm vcmc vtail vdd vss
+
+* TAILS
+* two tail units a pair, so 2.5 uA that follows the fp code
+XMta sa vtail vss vss sg13_lv_nmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XMtb sb vtail vss vss sg13_lv_nmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+
+* DIFFERENCE PAIRS
+* each output against vcm, drains crossed so that only the CM reaches vcmc
+XMa1 x outp sa vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa2 vcmc vcm sa vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb1 x outn sb vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb2 vcmc vcm sb vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* DIODE LOADS
+* 8 CM-load units, so the 2.5 uA here sets 0.31 uA in each CM load of the node
+XMx x x vdd vdd sg13_lv_pmos w=4.8u l=2u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
+XMy vcmc vcmc vdd vdd sg13_lv_pmos w=4.8u l=2u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
+
+* WIRE LOADS
+Xw1 sa vss cparasitic c=2f
+Xw2 sb vss cparasitic c=2f
+Xw3 x vss cparasitic c=2f
+Xw4 vcmc vss cparasitic c=10f
+.ends hq_cmfb_lp

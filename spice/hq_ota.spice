@@ -1,0 +1,40 @@
+* Transconductor, 8 unit fingers (XGin, XG1, XG2)
+.subckt hq_ota inp inn outp outn vtail vcasn vload vcmc vdd vss
+
+* SPLIT TAILS
+* gm/ID 15 at 1.25 uA a finger, L = 2 um for output resistance and current match
+XMtp sp vtail vss vss sg13_lv_nmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+XMtn sn vtail vss vss sg13_lv_nmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+
+* DEGENERATION
+* gm R/2 about 0.6, so Gm is 50 uS with the cell's third-order term near -43 dBc at 80 mV
+XR sp sn vss rppd w=4u l=100u
+
+* INPUT PAIR
+* gm/ID 18, L = 0.15 um keeps Vgs above the stack at ff_hot and inside the window at ss_cold
+XM1 dp inp sp vss sg13_lv_nmos w=4u l=0.15u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+XM2 dn inn sn vss sg13_lv_nmos w=4u l=0.15u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+
+* NMOS CASCODES
+* weak inversion, so Vdsat stays near 4 kT/q. L = 0.5 um for an intrinsic gain of about 25,
+* because the cascoded pair is most of the node loss at BP
+XM3 outn vcasn dp vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XM4 outp vcasn dn vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
+* LOADS
+* fixed part takes 3/4 of the tail. W/L = 1 keeps Vdsat near 0.15 V at ss_cold, where the
+* window is tightest, and L = 4 um keeps gds/ID near 0.04 per volt
+XM5 outn vload vdd vdd sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XM6 outp vload vdd vdd sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* CM part, short to keep vcmc's gate load small
+XM7 outn vcmc vdd vdd sg13_lv_pmos w=4.8u l=2u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
+XM8 outp vcmc vdd vdd sg13_lv_pmos w=4.8u l=2u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
+
+* WIRE LOADS
+Xw1 sp vss cparasitic c=3f
+Xw2 sn vss cparasitic c=3f
+Xw3 dp vss cparasitic c=2f
+Xw4 dn vss cparasitic c=2f
+Xw5 outp vss cparasitic c=5f
+Xw6 outn vss cparasitic c=5f
+.ends hq_ota
