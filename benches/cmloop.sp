@@ -47,12 +47,14 @@ Vsp srcp vcm dc 0
 Vsn srcn vcm dc 0
 
 * INJECTION
-* Vinj from the amplifier side (amp) to the break (mid), Vsen from the break to the load side
+* Vinj sits between the amplifier side (amp) and the break (mid) and carries the amplifier's
+* current. The load current is read across a 1 mohm resistor, because a second 0 V source in
+* series stops the operating point converging by gmin stepping at fc = 127.
 Vbinj cbmid cbamp dc 0 ac 0
-Vbsen cbmid cbload dc 0
+Rbsen cbmid cbload 1m
 Ibinj 0 cbmid dc 0 ac 0
 Vlinj clmid clamp dc 0 ac 0
-Vlsen clmid clload dc 0
+Rlsen clmid clload 1m
 Ilinj 0 clmid dc 0 ac 0
 
 .control
@@ -63,12 +65,34 @@ foreach code 0 fc_typ 127
     alterparam fc=$code
     alterparam cload=$load
     reset
+
+    * BP loop
     alter vbinj acmag=1
     ac dec 50 1k 1G
-    let amp = v(cbamp)
-    let load = v(cbload)
-    wrdata cmloop_{$code}_{$load}_bp_v.txt amp load
-    echo file cmloop_{$code}_{$load}_bp_v.txt
+    let amp_side = v(cbamp)
+    let load_side = v(cbload)
+    wrdata cmloop_{$code}_{$load}_bp_v.txt amp_side load_side
+    alter vbinj acmag=0
+    alter ibinj acmag=1
+    ac dec 50 1k 1G
+    let amp_side = -i(vbinj)
+    let load_side = (v(cbmid) - v(cbload))/1e-3
+    wrdata cmloop_{$code}_{$load}_bp_i.txt amp_side load_side
+    alter ibinj acmag=0
+
+    * LP loop
+    alter vlinj acmag=1
+    ac dec 50 1k 1G
+    let amp_side = v(clamp)
+    let load_side = v(clload)
+    wrdata cmloop_{$code}_{$load}_lp_v.txt amp_side load_side
+    alter vlinj acmag=0
+    alter ilinj acmag=1
+    ac dec 50 1k 1G
+    let amp_side = -i(vlinj)
+    let load_side = (v(clmid) - v(clload))/1e-3
+    wrdata cmloop_{$code}_{$load}_lp_i.txt amp_side load_side
+    alter ilinj acmag=0
   end
 end
 .endc

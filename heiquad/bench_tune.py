@@ -72,7 +72,8 @@ def sat_margin_mv(folder, fc, qc):
             except KeyError as error:
                 raise sim.SimError(f"{name} printed no {error}") from error
     worst, margin = measure.sat_margin(records)
-    print(f"* worst saturation margin: {worst}")
+    for name, vds, vdsat in sorted(records, key=lambda r: r[1] - r[2])[:4]:
+        print(f"* saturation margin {1e3 * (vds - vdsat):6.1f} mV: {name}")
     return margin * 1e3
 
 

@@ -96,6 +96,8 @@ def read_wrdata(path, names, complex_names=None):
     names = list(names)
     if not names or not all(isinstance(n, str) and n.strip() for n in names):
         raise MeasureError(f"names must be a non-empty list of vector names, got {names!r}")
+    if isinstance(complex_names, str):
+        complex_names = [complex_names]
     cplx = None if complex_names is None else {n.lower() for n in complex_names}
     if cplx is not None and not cplx <= {n.lower() for n in names}:
         raise MeasureError(f"complex_names {sorted(cplx)} are not all among names {names}")

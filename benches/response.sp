@@ -1,0 +1,18 @@
+Heiquad response at the typical codes
+.include $ROOT/benches/codes.inc
+.param fc=fc_typ qc=qc_typ cload=0.25p
+.include $ROOT/spice/heiquad.spice
+.include $ROOT/benches/dut.inc
+Vsp srcp vcm dc 0 ac 0.5
+Vsn srcn vcm dc 0 ac 0.5 180
+
+.control
+save bpp bpn lpp lpn
+ac dec 100 100k 30Meg
+let hbp = v(bpp) - v(bpn)
+let hlp = v(lpp) - v(lpn)
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt hbp hlp
+.endc
+.end

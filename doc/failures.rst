@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each entry is a failure met while bringing up the first-cut transistor filter, with its cause and
+the fix. Figures come from ``signoff sim signoff/heiquad.toml tune`` on the schematic unless an
+entry says otherwise.
+
+Pair length and the PMOS cascodes
+---------------------------------
+
+The gm/ID tables (``make tables``, Vds = 0.3 V) give, at gm/ID 15:
+
+============ ============ ============ ============ ============
+corner       Vth, 0.13 um Vth, 0.2 um  Vth, 0.3 um  Vth, 0.5 um
+============ ============ ============ ============ ============
+ss_cold      0.498 V      0.435 V      0.388 V      0.347 V
+ff_hot       0.358 V      0.278 V      0.226 V      0.186 V
+ss, 85 C     0.460 V      0.380 V      0.325 V      0.279 V
+============ ============ ============ ============ ============
+
+Cell runs of hq_ota with ideal bias (outside signoff) showed that at L = 0.2 um the pair and its
+cascode share only 0.35 V of Vgs at ff_hot and end up 18 to 31 mV above Vdsat, and that L = 0.13 um
+closes the window at ss_cold (Vgs 0.59 V against a PMOS load that needs 0.25 V). We took
+L = 0.15 um and the plan's fallback: no PMOS cascodes and long PMOS loads. This frees the window at
+ss_cold and at slow, 85 C, 1.08 V (15 mV of saturation margin there in the tune run), and the Q code
+takes up the node loss.
+
+DAC units out of ratio
+----------------------
+
+The first bias cell gave a master current 19% above (32 + fc)/64 of iref and 208 uW at tt. The DAC
+units sat at 0.62 V of Vds against 0.26 V in the reference diode, and these 2 um devices still
+lose about 0.35/V of current. The reference and the DAC were cascoded from the iref node, so the
+units work at the diode's drain voltage (master 10.01 uA, 154 uW).
+
+CM error from the load line
+---------------------------
+
+With the load line taken from a diode-connected tail finger, each fixed load carried 0.83 of a
+tail finger instead of 0.75, and the CM amplifiers, whose gain is low, left both nodes 36 to 39 mV
+above vcm. A pair finger at vcm now sits on the load line's tail finger, so that finger's drain
+is where a cell's tail drain is (error 9 to 15 mV).
+
+Q DAC out of ratio
+------------------
+
+XG3's tail came out 35% above its share, because the Q DAC units worked at 0.62 V of Vds against
+0.22 V in their diode. A cascode (XMcq) now holds the DAC drains near nq.
+
+Node loss at BP
+---------------
+
+At the plan's sizes Q was 5.6 and both gains were -3.1 dB at tt. The loss at BP is not the PMOS
+loads alone. The cascoded pair with a 0.3 um cascode has about 1.4 Mohm a side per 8-finger cell,
+because the short pair runs at 0.2 V of Vds. We lengthened the cascodes to 0.5 um and scaled XG3's
+tail to 0.6 of (12 + qc)/19 of a finger, so that Gm3 plus the node loss is Gm/8 near qc = 3. The
+loss moves with the corner, which spreads Q from 6.9 (ss_cold) to 8.5 (ff_hot) at one code.
+
+Window closed at ss_cold
+------------------------
+
+With rhigh in the CM reference, vcm came out at 0.88 V at ss_cold (rhigh is 25% high at wcs), and
+the PMOS loads (W/L = 0.25, Vdsat 0.245 V) fell into triode: Q was 2.2 and both gains -11 dB. The
+bias resistors are now rppd (10% spread), and the fixed loads have W/L = 1 (L = 4 um), so the
+margin at ss_cold is 75 mV.
+
+Stack at ff_hot
+---------------
+
+With the cascode line at twice the tail headroom, the pair had 0.18 V at ff_hot and sat 4.7 mV
+below Vdsat with a static 40 mV input. The cascode line now sits at 2.25 times the tail headroom
+(pair 0.25 V at tt). The margin at ff_hot is 4.9 mV, still short of the 30 mV target, and the row
+sat_margin is on the pending list.
+
+Operating point at ss_cold
+--------------------------
+
+At ss_cold ngspice's gmin and source stepping fail and the operating point is found by its
+transient op. The tune and startup benches take that point. The startup bench compares the end of
+a supply ramp with it, so a wrong state would show there.

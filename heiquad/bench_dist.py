@@ -1,0 +1,54 @@
+"""dist bench: trim search on the fp code, then HD3 at fp and the two-tone selectivity."""
+
+import sys
+
+from heiquad import bench_tune, measure, sim, tones
+
+TRAN = """.control
+save bpp bpn
+tran 4n {stop} 0 4n
+let vbp = v(bpp) - v(bpn)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt vbp
+.endc"""
+
+
+def tone_sources(tones_hz, peak_diff):
+    """Differential sine sources, one series source a tone on each side, returned to vcm."""
+    half = peak_diff / 2
+    lines = []
+    for side, phase, top in (("p", 0, "srcp"), ("n", 180, "srcn")):
+        nodes = [top] + [f"t{side}{i}" for i in range(1, len(tones_hz))] + ["vcm"]
+        for i, f in enumerate(tones_hz):
+            lines.append(f"Vs{side}{i} {nodes[i]} {nodes[i + 1]} sin(0 {half} {f} 0 0 {phase})")
+    return "\n".join(lines)
+
+
+def main():
+    folder = sim.signoff_dir()
+    _, qc = sim.typical_codes()
+    fc = bench_tune.trim_fc(folder, qc)
+    fp = bench_tune.response(folder, fc, qc, "tuned", points=400, start="1Meg", stop="4Meg")["fp_hz"]
+    print(f"* fc {fc}, fp {fp / 1e6:.4f} MHz")
+
+    periods = 20
+    stop = tones.SETTLE_S + periods / fp + 0.2e-6
+    deck = sim.filter_deck("Heiquad HD3 at fp, 80 mV peak", TRAN.format(stop=stop, name="hd3"),
+                           fc, qc, sources=tone_sources([fp], 0.08))
+    sim.run(deck, folder, "hd3")
+    print(f"hd3_dbc = {tones.hd3(folder / 'hd3.txt', fp, periods):.3f}")
+
+    deck = sim.filter_deck("Heiquad 2.0 and 3.0 MHz tones, 40 mV peak each",
+                           TRAN.format(stop="22.2u", name="tones"), fc, qc,
+                           sources=tone_sources([2.0e6, 3.0e6], 0.04))
+    sim.run(deck, folder, "tones")
+    print(f"sel_db = {tones.selectivity_db(folder / 'tones.txt'):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, sim.SimError) as error:
+        print(f"dist: {error}", file=sys.stderr)
+        sys.exit(1)
