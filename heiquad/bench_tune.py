@@ -72,7 +72,8 @@ def sat_margin_mv(folder, fc, qc):
             except KeyError as error:
                 raise sim.SimError(f"{name} printed no {error}") from error
     worst, margin = measure.sat_margin(records)
-    for name, vds, vdsat in sorted(records, key=lambda r: r[1] - r[2])[:4]:
+    for kind in ("xmt", "xm1", "xm3", "xm5", "xm7"):
+        name, vds, vdsat = min((r for r in records if f".{kind}" in r[0]), key=lambda r: r[1] - r[2])
         print(f"* saturation margin {1e3 * (vds - vdsat):6.1f} mV: {name}")
     return margin * 1e3
 

@@ -42,7 +42,7 @@ XMnt vtail vtail vss vss sg13_lv_nmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.3
 * 4/3 of a fixed-load finger, so a fixed load carries 3/4 of a tail finger
 XMnl nl vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMnl2 vload vcm nl vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpl vload vload vdd vdd sg13_lv_pmos w=5.333u l=4u ng=1 as=1.813p ad=1.813p ps=11.35u pd=11.35u
+XMpl vload vload vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * Q DAC
 * nq sets 1/8 of a tail finger in each DAC unit, then the sum (12 + qc)/8 is mirrored 3:19
@@ -73,20 +73,21 @@ XMcf pf iref df vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMpf pf pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 
 * CM REFERENCE
-* replica of a pair finger on a tail finger whose source node is held at 1.25 uA x 160 kohm
-* of rppd (rhigh moves 25% over the corners),
-* so vcm is the pair's Vgs plus 0.2 V of tail headroom at every code and corner
+* replica of a pair finger on a tail finger whose source node is held at 1.25 uA x 180 kohm
+* of rppd (rhigh moves 25% over the corners), so vcm is the pair's Vgs plus 0.225 V of tail
+* headroom at every code and corner. More headroom would starve the PMOS loads at 1.08 V.
 XMpc vcm pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMrc vcm vcm sr vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMtc sr vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMfc sr pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRc1 sr rc vss rppd w=0.5u l=154u
-XRc2 rc vss vss rppd w=0.5u l=154u
+XRc1 sr rc1 vss rppd w=0.5u l=154u
+XRc2 rc1 rc2 vss rppd w=0.5u l=154u
+XRc3 rc2 vss vss rppd w=0.5u l=38.5u
 XCc vcm vss cap_cmim w=10u l=10u
 
 * CASCODE LINE
-* replica of a cascode finger whose source node is held at 2.25 times the tail headroom,
-* so the pair keeps 0.25 V across it and the cascode what is left of the pair's Vgs
+* replica of a cascode finger whose source node is held at twice the tail headroom, so the
+* pair keeps 0.225 V across it and the cascode what is left of the pair's Vgs
 XMpk vcasn pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMrk vcasn vcasn dr vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtk dr vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u

@@ -14,8 +14,8 @@ XMb2 vcmc vcm sb vss sg13_lv_nmos w=2u l=0.3u ng=2 as=0.68p ad=0.38p ps=5.36u pd
 
 * DIODE LOADS
 * 16 CM-load units at 5 uA, the same 0.31 uA a unit as at LP
-XMx x x vdd vdd sg13_lv_pmos w=9.6u l=2u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
-XMy vcmc vcmc vdd vdd sg13_lv_pmos w=9.6u l=2u ng=16 as=2.004p ad=1.824p ps=17.48u pd=15.68u
+XMx x x vdd vdd sg13_lv_pmos w=28.8u l=2u ng=16 as=6.012p ad=5.472p ps=39.08u pd=34.88u
+XMy vcmc vcmc vdd vdd sg13_lv_pmos w=28.8u l=2u ng=16 as=6.012p ad=5.472p ps=39.08u pd=34.88u
 
 * WIRE LOADS
 Xw1 sa vss cparasitic c=2f

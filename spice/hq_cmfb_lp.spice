@@ -15,8 +15,8 @@ XMb2 vcmc vcm sb vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * DIODE LOADS
 * 8 CM-load units, so the 2.5 uA here sets 0.31 uA in each CM load of the node
-XMx x x vdd vdd sg13_lv_pmos w=4.8u l=2u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
-XMy vcmc vcmc vdd vdd sg13_lv_pmos w=4.8u l=2u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
+XMx x x vdd vdd sg13_lv_pmos w=14.4u l=2u ng=8 as=3.276p ad=2.736p ps=21.64u pd=17.44u
+XMy vcmc vcmc vdd vdd sg13_lv_pmos w=14.4u l=2u ng=8 as=3.276p ad=2.736p ps=21.64u pd=17.44u
 
 * WIRE LOADS
 Xw1 sa vss cparasitic c=2f

@@ -24,11 +24,11 @@ XM4 outp vcasn dn vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u
 * LOADS
 * fixed part takes 3/4 of the tail. W/L = 1 keeps Vdsat near 0.15 V at ss_cold, where the
 * window is tightest, and L = 4 um keeps gds/ID near 0.04 per volt
-XM5 outn vload vdd vdd sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XM6 outp vload vdd vdd sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XM5 outn vload vdd vdd sg13_lv_pmos w=96u l=4u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
+XM6 outp vload vdd vdd sg13_lv_pmos w=96u l=4u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 * CM part, short to keep vcmc's gate load small
-XM7 outn vcmc vdd vdd sg13_lv_pmos w=4.8u l=2u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
-XM8 outp vcmc vdd vdd sg13_lv_pmos w=4.8u l=2u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u
+XM7 outn vcmc vdd vdd sg13_lv_pmos w=14.4u l=2u ng=8 as=3.276p ad=2.736p ps=21.64u pd=17.44u
+XM8 outp vcmc vdd vdd sg13_lv_pmos w=14.4u l=2u ng=8 as=3.276p ad=2.736p ps=21.64u pd=17.44u
 
 * WIRE LOADS
 Xw1 sp vss cparasitic c=3f

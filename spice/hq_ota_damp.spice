@@ -24,11 +24,11 @@ XM4 outp vcasn dn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * LOADS
 * fixed part takes 3/4 of the tail. W/L = 1 keeps Vdsat near 0.15 V at ss_cold, where the
 * window is tightest, and L = 4 um keeps gds/ID near 0.04 per volt
-XM5 outn vload vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM6 outp vload vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5 outn vload vdd vdd sg13_lv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM6 outp vload vdd vdd sg13_lv_pmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * CM part, short to keep vcmc's gate load small
-XM7 outn vcmc vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XM8 outp vcmc vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM7 outn vcmc vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XM8 outp vcmc vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
 * WIRE LOADS
 Xw1 sp vss cparasitic c=3f

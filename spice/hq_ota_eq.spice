@@ -24,11 +24,11 @@ XM4 outp vcasn dn vss sg13_lv_nmos w=14u l=0.5u ng=7 as=2.96p ad=2.96p ps=18.96u
 * LOADS
 * fixed part takes 3/4 of the tail. W/L = 1 keeps Vdsat near 0.15 V at ss_cold, where the
 * window is tightest, and L = 4 um keeps gds/ID near 0.04 per volt
-XM5 outn vload vdd vdd sg13_lv_pmos w=28u l=4u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
-XM6 outp vload vdd vdd sg13_lv_pmos w=28u l=4u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
+XM5 outn vload vdd vdd sg13_lv_pmos w=84u l=4u ng=7 as=17.76p ad=17.76p ps=98.96u pd=98.96u
+XM6 outp vload vdd vdd sg13_lv_pmos w=84u l=4u ng=7 as=17.76p ad=17.76p ps=98.96u pd=98.96u
 * CM part, short to keep vcmc's gate load small
-XM7 outn vcmc vdd vdd sg13_lv_pmos w=4.2u l=2u ng=7 as=0.888p ad=0.888p ps=7.76u pd=7.76u
-XM8 outp vcmc vdd vdd sg13_lv_pmos w=4.2u l=2u ng=7 as=0.888p ad=0.888p ps=7.76u pd=7.76u
+XM7 outn vcmc vdd vdd sg13_lv_pmos w=12.6u l=2u ng=7 as=2.664p ad=2.664p ps=17.36u pd=17.36u
+XM8 outp vcmc vdd vdd sg13_lv_pmos w=12.6u l=2u ng=7 as=2.664p ad=2.664p ps=17.36u pd=17.36u
 
 * WIRE LOADS
 Xw1 sp vss cparasitic c=3f
