@@ -3,7 +3,8 @@ Heiquad common-mode loop gains by double injection
 .param fc=fc_typ qc=qc_typ cload=0.25p
 .include $ROOT/build/cmloop/heiquad_cmbreak.spice
 
-* Bench conditions of benches/dut.inc, with the split top in place of heiquad
+* BENCH CONDITIONS
+* A copy of benches/dut.inc with the split top in place of heiquad. A change to one is made to both.
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
 Iref vdd iref 10u
@@ -47,9 +48,10 @@ Vsp srcp vcm dc 0
 Vsn srcn vcm dc 0
 
 * INJECTION
-* Vinj sits between the amplifier side (amp) and the break (mid) and carries the amplifier's
-* current. The load current is read across a 1 mohm resistor, because a second 0 V source in
-* series stops the operating point converging by gmin stepping at fc = 127.
+* Each loop is broken between its CM amplifier (amp) and the CM loads (load). Vinj sits
+* between amp and the break (mid) and carries the amplifier's current. The load current is
+* read across 1 mohm, because a second 0 V source in series kept the operating point from
+* converging by gmin stepping at fc = 127.
 Vbinj cbmid cbamp dc 0 ac 0
 Rbsen cbmid cbload 1m
 Ibinj 0 cbmid dc 0 ac 0
@@ -60,13 +62,17 @@ Ilinj 0 clmid dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
+
+* One file for each case, loop and injection. amp_side and load_side are the voltages on
+* either side of the break, or the currents towards the loads, and heiquad.post takes
+* -amp_side/load_side of each as tv and ti.
 foreach code 0 fc_typ 127
   foreach load 0 250f
     alterparam fc=$code
     alterparam cload=$load
     reset
 
-    * BP loop
+    * BP LOOP
     alter vbinj acmag=1
     ac dec 50 1k 1G
     let amp_side = v(cbamp)
@@ -80,7 +86,7 @@ foreach code 0 fc_typ 127
     wrdata cmloop_{$code}_{$load}_bp_i.txt amp_side load_side
     alter ibinj acmag=0
 
-    * LP loop
+    * LP LOOP
     alter vlinj acmag=1
     ac dec 50 1k 1G
     let amp_side = v(clamp)

@@ -5,18 +5,25 @@ Heiquad start-up from a supply ramp
 .include $ROOT/benches/dut.inc
 Vsp srcp vcm dc 0
 Vsn srcn vcm dc 0
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* FULL-SUPPLY OPERATING POINT
 op
 wrdata startup_op.txt v(bpp) v(bpn) v(lpp) v(lpn) v(vcm)
-foreach src vsup vfc0 vfc1 vfc2 vfc3 vfc4 vfc5 vfc6 vqc0 vqc1 vqc2 vqc3 iref
-  let level = @{$src}[dc]
-  alter @{$src}[pwl] = [ 0 0 10u $&level ]
-  print level
+
+* RAMP
+* The code pins and iref ramp with vdd, as logic and a reference on the same supply would.
+* Left at their full values, they would bias the DACs while vdd is still 0.
+foreach source vsup vfc0 vfc1 vfc2 vfc3 vfc4 vfc5 vfc6 vqc0 vqc1 vqc2 vqc3 iref
+  let level = @{$source}[dc]
+  alter @{$source}[pwl] = [ 0 0 10u $&level ]
 end
-save v(vsup) v(bpp) v(bpn) v(lpp) v(lpn) v(vcm) v(cf5) i(vsup)
+
+save v(vdd) v(bpp) v(bpn) v(lpp) v(lpn)
 tran 2n 40u 0 10n uic
-wrdata startup_tran.txt v(vsup) v(bpp) v(bpn) v(lpp) v(lpn) v(vcm) v(cf5)
+wrdata startup_tran.txt v(vdd) v(bpp) v(bpn) v(lpp) v(lpn)
 .endc
 .end

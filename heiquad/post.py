@@ -1,8 +1,4 @@
-"""Figures of the deck benches, from the wrdata files that each deck leaves in $SIGNOFF_DIR.
-
-Run as `python3 -m heiquad.post BENCH`. Figures are printed as `name = value`, notes as
-lines that start with '#'. Nothing is printed unless every figure of the bench was found.
-"""
+"""Figures of the deck benches from the wrdata files that their decks leave in $SIGNOFF_DIR."""
 
 import os
 import pathlib
@@ -82,11 +78,14 @@ def check_kicks(kicks, t_end):
 
 def decay_ratios(t, signals, kicks):
     """{(kick time, signal name): late-over-early rms} for every kick and signal."""
-    return {
-        (kick, name): measure.decay_ratio(t, v, kick, early=EARLY, late=LATE)
-        for kick in kicks
-        for name, v in signals.items()
-    }
+    ratios = {}
+    for kick in kicks:
+        for name, v in signals.items():
+            try:
+                ratios[(kick, name)] = measure.decay_ratio(t, v, kick, early=EARLY, late=LATE)
+            except MeasureError as error:
+                raise MeasureError(f"{name} after the kick at {kick * 1e6:.3f} us: {error}") from None
+    return ratios
 
 
 def settle_time(t, signals, t_from, band=SETTLE_BAND, final_window=FINAL_WINDOW, steady=FINAL_STEADY):
@@ -200,8 +199,11 @@ def cmloop(folder):
                         ti = -curr["amp_side"] / curr["load_side"]
                     except FloatingPointError as error:
                         raise MeasureError(f"{stem}: a load-side value is 0 ({error})") from None
-                loop_gain = measure.loop_gain_middlebrook(tv, ti)
-                pm, ugf = measure.phase_margin(freq, loop_gain)
+                try:
+                    loop_gain = measure.loop_gain_middlebrook(tv, ti)
+                    pm, ugf = measure.phase_margin(freq, loop_gain)
+                except MeasureError as error:
+                    raise MeasureError(f"{stem}: {error}") from None
                 lines.append(f"# fc {code}, cload {load}, {loop.upper()} loop: "
                              f"|T| {abs(loop_gain[0]):.4g} at {freq[0]:.4g} Hz, "
                              f"UGF {ugf / 1e6:.4g} MHz, PM {pm:.2f} deg")
@@ -250,6 +252,7 @@ BENCHES = {"tunerange": tunerange, "mc": mc, "cmloop": cmloop, "startup": startu
 
 
 def main(argv=None):
+    """Print the bench's figures as `name = value` and notes as '#' lines, or nothing and exit 1."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m heiquad.post {{{','.join(BENCHES)}}}", file=sys.stderr)
