@@ -17,7 +17,7 @@ build/gmid/tt.csv: tools/gmid.py heiquad/sim.py
 	$(PYTHON) tools/gmid.py --out build/gmid
 
 # the top with both CM amplifiers' outputs split, for the cmloop bench
-build/cmloop/heiquad_cmbreak.spice: tools/cmloop_top.py spice/heiquad.spice
+build/cmloop/heiquad_cmbreak.spice: tools/cmloop_top.py spice/heiquad.spice spice/hq_cmfb_bp.spice spice/hq_cmfb_lp.spice
 	$(PYTHON) tools/cmloop_top.py --out $@
 
 check: all test signoff

@@ -35,12 +35,12 @@ XMpm pm pm vdd vdd sg13_lv_pmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=1
 * TAIL LINE
 * 2 tail units at 2.5 uA, the same device as a cell's tail finger
 XMpt vtail pm vdd vdd sg13_lv_pmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-XMnt vtail vtail vss vss sg13_lv_nmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XMnt vtail vtail vss vss sg13_lv_nmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * LOAD LINE
 * a tail finger under a pair finger at vcm, so its drain sits where a cell's tail does, into
 * 4/3 of a fixed-load finger, so a fixed load carries 3/4 of a tail finger
-XMnl nl vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMnl nl vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMnl2 vload vcm nl vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpl vload vload vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
@@ -50,21 +50,21 @@ XMpl vload vload vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68
 * 0.6 leaves room for the node loss at BP, which adds to Gm3. The cascode
 * holds the DAC drains near nq, because these long devices still lose 20% a volt.
 XMpq1 nq pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMnq nq nq vss vss sg13_lv_nmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
-XMq12 q12 nq vss vss sg13_lv_nmos w=15u l=2u ng=12 as=3.225p ad=2.85p ps=22.66u pd=19.56u
+XMnq nq nq vss vss sg13_lv_nmos w=24u l=4u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+XMq12 q12 nq vss vss sg13_lv_nmos w=36u l=4u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
 XMr12 qsum vdd q12 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMq0 q0 nq vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMq0 q0 nq vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMr0 qsum qc0 q0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMq1 q1 nq vss vss sg13_lv_nmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XMq1 q1 nq vss vss sg13_lv_nmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMr1 qsum qc1 q1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMq2 q2 nq vss vss sg13_lv_nmos w=5u l=2u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
+XMq2 q2 nq vss vss sg13_lv_nmos w=12u l=4u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XMr2 qsum qc2 q2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMq3 q3 nq vss vss sg13_lv_nmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+XMq3 q3 nq vss vss sg13_lv_nmos w=24u l=4u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 XMr3 qsum qc3 q3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMcq pq iref qsum vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpq pq pq vdd vdd sg13_lv_pmos w=9.5u l=2u ng=19 as=1.88p ad=1.88p ps=17.52u pd=17.52u
 XMpo vtq pq vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-XMnq2 vtq vtq vss vss sg13_lv_nmos w=0.78u l=2u ng=1 as=0.2652p ad=0.2652p ps=2.24u pd=2.24u
+XMnq2 vtq vtq vss vss sg13_lv_nmos w=1.872u l=4u ng=1 as=0.6365p ad=0.6365p ps=4.424u pd=4.424u
 
 * FIXED CURRENT
 * 8 DAC units into a PMOS unit, 1.25 uA that does not follow the fp code
@@ -78,7 +78,7 @@ XMpf pf pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u p
 * headroom at every code and corner. More headroom would starve the PMOS loads at 1.08 V.
 XMpc vcm pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMrc vcm vcm sr vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMtc sr vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMtc sr vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMfc sr pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XRc1 sr rc1 vss rppd w=0.5u l=154u
 XRc2 rc1 rc2 vss rppd w=0.5u l=154u
@@ -90,7 +90,7 @@ XCc vcm vss cap_cmim w=10u l=10u
 * pair keeps 0.225 V across it and the cascode what is left of the pair's Vgs
 XMpk vcasn pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMrk vcasn vcasn dr vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtk dr vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMtk dr vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMfk dr pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XRk1 dr dk1 vss rppd w=0.5u l=154u
 XRk2 dk1 dk2 vss rppd w=0.5u l=154u

@@ -2,9 +2,10 @@
 .subckt hq_cmfb_bp outp outn vcm vcmc vtail vdd vss
 
 * TAILS
-* four tail units a pair, twice the LP amplifier, for the node's three times larger CM load
-XMta sa vtail vss vss sg13_lv_nmos w=5u l=2u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
-XMtb sb vtail vss vss sg13_lv_nmos w=5u l=2u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u
+* eight tail units a pair, four times the LP amplifier, so the diode at vcmc keeps its pole
+* well above the UGF of a loop that drives the node's 48 CM loads
+XMta sa vtail vss vss sg13_lv_nmos w=24u l=4u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+XMtb sb vtail vss vss sg13_lv_nmos w=24u l=4u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 
 * DIFFERENCE PAIRS
 XMa1 x outp sa vss sg13_lv_nmos w=2u l=0.3u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
@@ -13,9 +14,9 @@ XMb1 x outn sb vss sg13_lv_nmos w=2u l=0.3u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2
 XMb2 vcmc vcm sb vss sg13_lv_nmos w=2u l=0.3u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * DIODE LOADS
-* 16 CM-load units at 5 uA, the same 0.31 uA a unit as at LP
-XMx x x vdd vdd sg13_lv_pmos w=28.8u l=2u ng=16 as=6.012p ad=5.472p ps=39.08u pd=34.88u
-XMy vcmc vcmc vdd vdd sg13_lv_pmos w=28.8u l=2u ng=16 as=6.012p ad=5.472p ps=39.08u pd=34.88u
+* 32 CM-load units at 10 uA, the same 0.31 uA a unit as at LP
+XMx x x vdd vdd sg13_lv_pmos w=57.6u l=2u ng=32 as=11.48p ad=10.94p ps=73.96u pd=69.76u
+XMy vcmc vcmc vdd vdd sg13_lv_pmos w=57.6u l=2u ng=32 as=11.48p ad=10.94p ps=73.96u pd=69.76u
 
 * WIRE LOADS
 Xw1 sa vss cparasitic c=2f

@@ -3,8 +3,8 @@
 
 * TAILS
 * two tail units a pair, so 2.5 uA that follows the fp code
-XMta sa vtail vss vss sg13_lv_nmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-XMtb sb vtail vss vss sg13_lv_nmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XMta sa vtail vss vss sg13_lv_nmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMtb sb vtail vss vss sg13_lv_nmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * DIFFERENCE PAIRS
 * each output against vcm, drains crossed so that only the CM reaches vcmc

@@ -2,9 +2,10 @@
 .subckt hq_ota inp inn outp outn vtail vcasn vload vcmc vdd vss
 
 * SPLIT TAILS
-* gm/ID 15 at 1.25 uA a finger, L = 2 um for output resistance and current match
-XMtp sp vtail vss vss sg13_lv_nmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
-XMtn sn vtail vss vss sg13_lv_nmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
+* gm/ID 20 at 1.25 uA a finger. W x L = 12 um2 for current match, and a low gds, because
+* the tail's gds turns input CM into output CM and closes a positive loop through XG1 and XG2
+XMtp sp vtail vss vss sg13_lv_nmos w=24u l=4u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+XMtn sn vtail vss vss sg13_lv_nmos w=24u l=4u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 
 * DEGENERATION
 * gm R/2 about 0.6, so Gm is 50 uS with the cell's third-order term near -43 dBc at 80 mV

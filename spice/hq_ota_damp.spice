@@ -2,9 +2,10 @@
 .subckt hq_ota_damp inp inn outp outn vtail vcasn vload vcmc vdd vss
 
 * SPLIT TAILS
-* gm/ID 15 at 1.25 uA a finger, L = 2 um for output resistance and current match
-XMtp sp vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMtn sn vtail vss vss sg13_lv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+* gm/ID 20 at 1.25 uA a finger. W x L = 12 um2 for current match, and a low gds, because
+* the tail's gds turns input CM into output CM and closes a positive loop through XG1 and XG2
+XMtp sp vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMtn sn vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * DEGENERATION
 * gm R/2 about 0.6, so Gm is 50 uS with the cell's third-order term near -43 dBc at 80 mV

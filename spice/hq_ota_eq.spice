@@ -2,9 +2,10 @@
 .subckt hq_ota_eq inp inn outp outn vtail vcasn vload vcmc vdd vss
 
 * SPLIT TAILS
-* gm/ID 15 at 1.25 uA a finger, L = 2 um for output resistance and current match
-XMtp sp vtail vss vss sg13_lv_nmos w=8.75u l=2u ng=7 as=1.85p ad=1.85p ps=12.96u pd=12.96u
-XMtn sn vtail vss vss sg13_lv_nmos w=8.75u l=2u ng=7 as=1.85p ad=1.85p ps=12.96u pd=12.96u
+* gm/ID 20 at 1.25 uA a finger. W x L = 12 um2 for current match, and a low gds, because
+* the tail's gds turns input CM into output CM and closes a positive loop through XG1 and XG2
+XMtp sp vtail vss vss sg13_lv_nmos w=21u l=4u ng=7 as=4.44p ad=4.44p ps=26.96u pd=26.96u
+XMtn sn vtail vss vss sg13_lv_nmos w=21u l=4u ng=7 as=4.44p ad=4.44p ps=26.96u pd=26.96u
 
 * DEGENERATION
 * gm R/2 about 0.6, so Gm is 50 uS with the cell's third-order term near -43 dBc at 80 mV
