@@ -31,7 +31,7 @@ R7   medium   one CM amplifier cannot serve both nodes       hq_cmfb_bp with twi
                                                              fp-coded tail line
 R8   medium   a trimmed Q sees the spread of the phase       4-bit Q DAC, XG3 tail                rows q_fixed_code and q_ss_hot
               error, and a 3-bit DAC could not trim down     0.6 (12 + qc)/19 of a finger,
-                                                             qc_typ = 3 centres Q
+                                                             qc_typ = 1 centres Q
 R9   medium   the driver's CM came from vcm through an       the 500 ohm halves return straight   benches/dut.inc, used by every deck
               ideal buffer                                   to the vcm pin                       and by the command benches
 R10  high     the floating MIM left the CM pole to the       grounded 1 pF a side in hq_cint      cmloop at 0 and 0.25 pF of load,
@@ -44,8 +44,9 @@ Second review
 ==== ======== ============================================== ==================================== ======================================
 id   severity failing case                                   fix                                  covered by
 ==== ======== ============================================== ==================================== ======================================
-S1   high     a 1.4% Gm error between XGin and XG4 moves     mc prints both node gains; XGin and  rows mc_gain_bp and mc_gain_lp (every
-              the BP gain by 15% (sigma), no row saw it      XG4 tails are 10 x 2 um a side       sample within 0 +-2 dB)
+S1   high     a 1.4% Gm error between XGin and XG4 moves     mc prints both node gains; tail     rows mc_gain_bp and mc_gain_lp (every
+              the BP gain by 15% (sigma), no row saw it      fingers of 3 x 4 um (gain sigma      sample within 0 +-2 dB)
+                                                             0.40 dB in the ss_cold mc run)
 S2   high     slow, 85 C, 1.08 V closes the CM window       gm/ID tables at that crossing; no    rows fp_tuned_ss_hot, q_ss_hot and
                                                              PMOS cascodes (window open, 15 mV    sat_margin_ss_hot (tune at ss_cold
                                                              of margin in the tune run)           moved to 85 C)

@@ -78,3 +78,36 @@ Operating point at ss_cold
 At ss_cold ngspice's gmin and source stepping fail and the operating point is found by its
 transient op. The tune and startup benches take that point. The startup bench compares the end of
 a supply ramp with it, so a wrong state would show there.
+
+Q spread from the PMOS loads at 1.08 V
+--------------------------------------
+
+At 1.08 V the PMOS loads have only 0.22 to 0.28 V across them, so their gds is three to five times
+the tt value (1.2 to 2.1 uS a side per 8-finger cell against 0.4 uS), and Q at one code fell to
+5.3 at slow, 85 C, 1.08 V when the tail headroom was raised to 0.25 V. We widened the loads (fixed
+part W/L = 3, CM part W/L = 0.9), set the tail headroom to 0.225 V and moved qc_typ to 1. Q at
+the tuned code is then 6.9 (ss_cold), 8.4 (tt) and 8.6 (ff_hot), and 6.6 at slow, 85 C, 1.08 V.
+The wider loads raised the output noise at tt from 318 to 346 uV (stretch row, 300 uV).
+
+BP CM loop margin after widening the CM loads
+---------------------------------------------
+
+The wider CM loads tripled the gate load on vcmcb, and the BP loop's margin at tt fell to 53.6 deg
+at fc = 127 with no external load (UGF 11.5 MHz). Lowering the amplifier's gm/ID would have
+weakened the loop that holds the outer CM path in check (next entry). Instead hq_cmfb_bp now runs
+at twice the current with twice the diode, which moves the pole at vcmcb up. The margin at tt is
+67.5 to 75.8 deg over the six cases.
+
+Outer CM loop through XG1 and XG2
+---------------------------------
+
+Each cell turns a rise of its input CM into more output current, because the tail's gds is high
+this close to saturation (0.2 V of Vds). XG2 takes LP's CM to BP and XG1 takes BP's back to LP,
+so the outer CM path is positive. With the LP amplifier's loop opened at vcmcl, the LP node's CM
+impedance is high enough that this outer loop exceeds unity at ff_hot and fc = 0, so the opened
+loop has a right-half-plane pole and T is negative at DC (phase -140 deg at 1 kHz). The closed
+filter is stable there (CM kick decay 0.0016 in the mc bench at ff_hot), but the phase margin of
+the opened loop is undefined and the cmloop post refuses it. Longer tail fingers (3 x 4 um
+against 1.25 x 2 um) did not move it. The other ten cases at ff_hot give 64.5 to 75.6 deg. This
+stays open: the tail needs more headroom at 85 C than the 1.08 V corners leave, or a CM
+reference whose tail headroom tracks temperature.
