@@ -73,30 +73,30 @@ XMcf pf iref df vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMpf pf pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 
 * CM REFERENCE
-* replica of a pair finger on a tail finger whose source node is held at 1.25 uA x 180 kohm
-* of rppd (rhigh moves 25% over the corners), so vcm is the pair's Vgs plus 0.225 V of tail
-* headroom at every code and corner. More headroom would starve the PMOS loads at 1.08 V.
+* replica of a pair finger on a tail finger whose source node sr sits on a divider at 0.21 of
+* vdd, so vcm is the pair's Vgs plus 0.225 V of tail headroom at 1.08 V and 0.275 V at 1.32 V.
+* The divider is one material, so only its ratio counts. Headroom that rises with vdd keeps the
+* tails' gds low where the supply allows it, because that gds closes the outer CM loop through
+* XG1 and XG2, and a fixed 0.225 V left the LP loop opened at vcmcl unstable at ff_hot.
 XMpc vcm pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMrc vcm vcm sr vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMtc sr vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMfc sr pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XRc1 sr rc1 vss rppd w=0.5u l=154u
-XRc2 rc1 rc2 vss rppd w=0.5u l=154u
-XRc3 rc2 vss vss rppd w=0.5u l=38.5u
+XRv vdd sr vss rhigh w=0.5u l=232u
+XRs sr vss vss rhigh w=0.5u l=67u
 XCc vcm vss cap_cmim w=10u l=10u
 
 * CASCODE LINE
-* replica of a cascode finger whose source node is held at twice the tail headroom, so the
-* pair keeps 0.225 V across it and the cascode what is left of the pair's Vgs
+* replica of a cascode finger whose source node dr sits 1.25 uA x 200 kohm of rppd above sr,
+* so the pair keeps 0.25 V across it and the cascode what is left of the pair's Vgs. The sink
+* at sr takes that current back out of the divider.
 XMpk vcasn pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMrk vcasn vcasn dr vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtk dr vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMfk dr pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XRk1 dr dk1 vss rppd w=0.5u l=154u
 XRk2 dk1 dk2 vss rppd w=0.5u l=154u
-XRk3 dk2 dk3 vss rppd w=0.5u l=154u
-XRk4 dk3 dk4 vss rppd w=0.5u l=154u
-XRk5 dk4 vss vss rppd w=0.5u l=77u
+XRk3 dk2 sr vss rppd w=0.5u l=77u
+XMsk sr nref vss vss sg13_lv_nmos w=4u l=2u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 
 * WIRE LOADS
 Xw1 pm vss cparasitic c=20f
