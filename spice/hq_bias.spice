@@ -46,8 +46,8 @@ XMpl vload vload vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68
 
 * Q DAC
 * nq sets 1/8 of a tail finger in each DAC unit, then the sum (12 + qc)/8 is mirrored 3:19
-* into 0.625 of a tail unit, so XG3's finger carries 0.6 (12 + qc)/19 of a tail finger. The
-* 0.6 leaves room for the node loss at BP, which adds to Gm3. The cascode
+* into 0.75 of a tail unit, so XG3's finger carries 0.5 (12 + qc)/19 of a tail finger. The
+* 0.5 leaves room for the node loss at BP, which adds to Gm3. The cascode
 * holds the DAC drains near nq, because these long devices still lose 20% a volt.
 XMpq1 nq pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMnq nq nq vss vss sg13_lv_nmos w=24u l=4u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
@@ -64,7 +64,7 @@ XMr3 qsum qc3 q3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMcq pq iref qsum vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpq pq pq vdd vdd sg13_lv_pmos w=9.5u l=2u ng=19 as=1.88p ad=1.88p ps=17.52u pd=17.52u
 XMpo vtq pq vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-XMnq2 vtq vtq vss vss sg13_lv_nmos w=1.872u l=4u ng=1 as=0.6365p ad=0.6365p ps=4.424u pd=4.424u
+XMnq2 vtq vtq vss vss sg13_lv_nmos w=2.25u l=4u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
 
 * FIXED CURRENT
 * 8 DAC units into a PMOS unit, 1.25 uA that does not follow the fp code
