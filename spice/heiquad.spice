@@ -1,4 +1,3 @@
-* Heiquad top: two-integrator loop with signal-node swing equalization
 .subckt heiquad inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd vss
 
 * LOSSY INTEGRATOR, NODE BP

@@ -1,15 +1,16 @@
-* Bias: reference mirror, fp and Q DACs, gate lines and the CM reference
 .subckt hq_bias iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 qc0 qc1 qc2 qc3 vtail vtq vcasn vload vcm vdd vss
 
 * REFERENCE
-* cascoded, so every DAC unit works at the diode's own drain voltage. 64 DAC units, so one
-* unit carries iref/64 (0.16 uA at 10 uA).
+* gm/ID 20, 64 DAC units (0.5 x 2 um), so one unit carries iref/64 (0.16 uA at 10 uA). The
+* cascode from the iref node holds every DAC unit at the diode's own drain voltage, because
+* these units lose 35% of current a volt.
 XMcr iref iref s1 vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMsr s1 vdd nref vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMref nref nref vss vss sg13_lv_nmos w=32u l=2u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u
 
 * FP DAC
-* master current is (32 + fc) units. Each branch has a series switch, the fixed one too.
+* master current is (32 + fc) units at gm/ID 20. Each branch has a series switch in deep
+* triode (1 to 2 mV), the fixed one too.
 XMd32 d32 nref vss vss sg13_lv_nmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
 XMs32 dsum vdd d32 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMd0 d0 nref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -29,26 +30,28 @@ XMs6 dsum fc6 d6 vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u 
 XMcd pm iref dsum vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * MASTER
-* 8 PMOS units, 1.25 uA a unit at fc = 32
+* gm/ID 9, 8 PMOS units (1.25 x 2 um), 1.25 uA a unit at fc = 32. Strong inversion for
+* matching, since every line below copies it
 XMpm pm pm vdd vdd sg13_lv_pmos w=10u l=2u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u
 
 * TAIL LINE
-* 2 tail units at 2.5 uA, the same device as a cell's tail finger
+* gm/ID 16, 2 tail fingers at 2.5 uA, the same device as a cell's tail finger
 XMpt vtail pm vdd vdd sg13_lv_pmos w=2.5u l=2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 XMnt vtail vtail vss vss sg13_lv_nmos w=6u l=4u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * LOAD LINE
 * a tail finger under a pair finger at vcm, so its drain sits where a cell's tail does, into
-* 4/3 of a fixed-load finger, so a fixed load carries 3/4 of a tail finger
+* 1.375 fixed-load fingers at gm/ID 17. A fixed load then carries 3/4 of a tail finger at the
+* cell's own Vds (the extra 3% covers the loads' higher drain voltage).
 XMnl nl vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMnl2 vload vcm nl vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpl vload vload vdd vdd sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMpl vload vload vdd vdd sg13_lv_pmos w=16.5u l=4u ng=1 as=5.61p ad=5.61p ps=33.68u pd=33.68u
 
 * Q DAC
-* nq sets 1/8 of a tail finger in each DAC unit, then the sum (12 + qc)/8 is mirrored 3:19
-* into 0.75 of a tail unit, so XG3's finger carries 0.5 (12 + qc)/19 of a tail finger. The
-* 0.5 leaves room for the node loss at BP, which adds to Gm3. The cascode
-* holds the DAC drains near nq, because these long devices still lose 20% a volt.
+* nq sets 1/8 of a tail finger in each DAC unit (gm/ID 26), then the sum (12 + qc)/8 is
+* mirrored 3:19 (gm/ID 16) into 0.75 of a tail finger, so XG3's finger carries 0.5 (12 + qc)/19
+* of a tail finger. The 0.5 leaves room for the node loss at BP, which adds to Gm3. The cascode
+* holds the DAC drains near nq, because these long devices still lose 20% of current a volt.
 XMpq1 nq pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMnq nq nq vss vss sg13_lv_nmos w=24u l=4u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 XMq12 q12 nq vss vss sg13_lv_nmos w=36u l=4u ng=12 as=7.74p ad=6.84p ps=47.16u pd=40.56u
@@ -67,14 +70,15 @@ XMpo vtq pq vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3 as=0.36p ad=0.36p ps=3.44u pd=
 XMnq2 vtq vtq vss vss sg13_lv_nmos w=2.25u l=4u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
 
 * FIXED CURRENT
-* 8 DAC units into a PMOS unit, 1.25 uA that does not follow the fp code
+* 8 DAC units into a PMOS unit (gm/ID 9), 1.25 uA that does not follow the fp code
 XMdf df nref vss vss sg13_lv_nmos w=4u l=2u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 XMcf pf iref df vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpf pf pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 
 * CM REFERENCE
-* replica of a pair finger on a tail finger whose source node sr sits on a divider at 0.21 of
-* vdd, so vcm is the pair's Vgs plus 0.225 V of tail headroom at 1.08 V and 0.275 V at 1.32 V.
+* replica of a pair finger on a tail finger whose source node sr sits on a divider at 0.224 of
+* vdd, so vcm is the pair's Vgs plus 0.236 V of tail headroom at ss_cold (1.08 V) and 0.272 V at
+* ff_hot (1.32 V).
 * The divider is one material, so only its ratio counts. Headroom that rises with vdd keeps the
 * tails' gds low where the supply allows it, because that gds closes the outer CM loop through
 * XG1 and XG2, and a fixed 0.225 V left the LP loop opened at vcmcl unstable at ff_hot.

@@ -1,4 +1,3 @@
-* Integrating capacitor of one node
 .subckt hq_cint p n vss
 
 * FLOATING PART
