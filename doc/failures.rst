@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while bringing up the first-cut transistor filter, with its cause and
-the fix. Figures come from ``signoff sim signoff/heiquad.toml tune`` on the schematic unless an
-entry says otherwise.
+the fix. Figures come from ``signoff sim signoff/heiquad.toml tune`` (or the bench named) on the
+schematic, at the state of the design when the failure was seen. The final figures are in the
+README.
 
 Pair length and the PMOS cascodes
 ---------------------------------
@@ -21,17 +22,17 @@ ss, 85 C     0.460 V      0.380 V      0.325 V      0.279 V
 Cell runs of hq_ota with ideal bias (outside signoff) showed that at L = 0.2 um the pair and its
 cascode share only 0.35 V of Vgs at ff_hot and end up 18 to 31 mV above Vdsat, and that L = 0.13 um
 closes the window at ss_cold (Vgs 0.59 V against a PMOS load that needs 0.25 V). We took
-L = 0.15 um and the plan's fallback: no PMOS cascodes and long PMOS loads. This frees the window at
-ss_cold and at slow, 85 C, 1.08 V (15 mV of saturation margin there in the tune run), and the Q code
-takes up the node loss.
+L = 0.15 um and the plan's fallback: no PMOS cascodes (so the cells have no vcasp pin) and long
+PMOS loads. The window then stays open at ss_cold and at slow, 85 C, 1.08 V, and the Q code takes
+up the node loss.
 
 DAC units out of ratio
 ----------------------
 
 The first bias cell gave a master current 19% above (32 + fc)/64 of iref and 208 uW at tt. The DAC
 units sat at 0.62 V of Vds against 0.26 V in the reference diode, and these 2 um devices still
-lose about 0.35/V of current. The reference and the DAC were cascoded from the iref node, so the
-units work at the diode's drain voltage (master 10.01 uA, 154 uW).
+lose about 35% of current a volt. The reference and the DAC were cascoded from the iref node, so
+the units work at the diode's drain voltage (master 10.01 uA, 154 uW).
 
 CM error from the load line
 ---------------------------
@@ -39,7 +40,8 @@ CM error from the load line
 With the load line taken from a diode-connected tail finger, each fixed load carried 0.83 of a
 tail finger instead of 0.75, and the CM amplifiers, whose gain is low, left both nodes 36 to 39 mV
 above vcm. A pair finger at vcm now sits on the load line's tail finger, so that finger's drain
-is where a cell's tail drain is (error 9 to 15 mV).
+is where a cell's tail drain is, and the load line's diode is 3% wider to allow for the loads'
+higher drain voltage. The nodes now sit 4 to 24 mV above vcm (startup bench, cm_err_mv).
 
 Q DAC out of ratio
 ------------------
@@ -53,41 +55,25 @@ Node loss at BP
 At the plan's sizes Q was 5.6 and both gains were -3.1 dB at tt. The loss at BP is not the PMOS
 loads alone. The cascoded pair with a 0.3 um cascode has about 1.4 Mohm a side per 8-finger cell,
 because the short pair runs at 0.2 V of Vds. We lengthened the cascodes to 0.5 um and scaled XG3's
-tail to 0.6 of (12 + qc)/19 of a finger, so that Gm3 plus the node loss is Gm/8 near qc = 3. The
-loss moves with the corner, which spreads Q from 6.9 (ss_cold) to 8.5 (ff_hot) at one code.
+tail (now 0.5 of (12 + qc)/19 of a finger), so that Gm3 plus the node loss is Gm/8 near the
+middle of the Q code.
 
 Window closed at ss_cold
 ------------------------
 
 With rhigh in the CM reference, vcm came out at 0.88 V at ss_cold (rhigh is 25% high at wcs), and
 the PMOS loads (W/L = 0.25, Vdsat 0.245 V) fell into triode: Q was 2.2 and both gains -11 dB. The
-bias resistors are now rppd (10% spread), and the fixed loads have W/L = 1 (L = 4 um), so the
-margin at ss_cold is 75 mV.
-
-Stack at ff_hot
----------------
-
-With the cascode line at twice the tail headroom, the pair had 0.18 V at ff_hot and sat 4.7 mV
-below Vdsat with a static 40 mV input. The cascode line now sits at 2.25 times the tail headroom
-(pair 0.25 V at tt). The margin at ff_hot is 4.9 mV, still short of the 30 mV target, and the row
-sat_margin is on the pending list.
-
-Operating point at ss_cold
---------------------------
-
-At ss_cold ngspice's gmin and source stepping fail and the operating point is found by its
-transient op. The tune and startup benches take that point. The startup bench compares the end of
-a supply ramp with it, so a wrong state would show there.
+resistor setting the tail headroom is no longer a single material against a fixed current (see
+the last entry), and the fixed loads have W/L = 3.
 
 Q spread from the PMOS loads at 1.08 V
 --------------------------------------
 
 At 1.08 V the PMOS loads have only 0.22 to 0.28 V across them, so their gds is three to five times
 the tt value (1.2 to 2.1 uS a side per 8-finger cell against 0.4 uS), and Q at one code fell to
-5.3 at slow, 85 C, 1.08 V when the tail headroom was raised to 0.25 V. We widened the loads (fixed
-part W/L = 3, CM part W/L = 0.9), set the tail headroom to 0.225 V and moved qc_typ to 1. Q at
-the tuned code is then 6.9 (ss_cold), 8.4 (tt) and 8.6 (ff_hot), and 6.6 at slow, 85 C, 1.08 V.
-The wider loads raised the output noise at tt from 318 to 346 uV (stretch row, 300 uV).
+5.3 at slow, 85 C, 1.08 V when the tail headroom was raised to a fixed 0.25 V. We widened the loads
+(fixed part W/L = 3, CM part W/L = 0.9) and moved the Q code. The wider loads raised the output
+noise at tt from 318 to 346 uV (stretch row, 300 uV).
 
 BP CM loop margin after widening the CM loads
 ---------------------------------------------
@@ -95,19 +81,34 @@ BP CM loop margin after widening the CM loads
 The wider CM loads tripled the gate load on vcmcb, and the BP loop's margin at tt fell to 53.6 deg
 at fc = 127 with no external load (UGF 11.5 MHz). Lowering the amplifier's gm/ID would have
 weakened the loop that holds the outer CM path in check (next entry). Instead hq_cmfb_bp now runs
-at twice the current with twice the diode, which moves the pole at vcmcb up. The margin at tt is
-67.5 to 75.8 deg over the six cases.
+at four times the LP amplifier's current with a diode four times as wide, which moves the pole at
+vcmcb up.
 
 Outer CM loop through XG1 and XG2
 ---------------------------------
 
 Each cell turns a rise of its input CM into more output current, because the tail's gds is high
-this close to saturation (0.2 V of Vds). XG2 takes LP's CM to BP and XG1 takes BP's back to LP,
-so the outer CM path is positive. With the LP amplifier's loop opened at vcmcl, the LP node's CM
-impedance is high enough that this outer loop exceeds unity at ff_hot and fc = 0, so the opened
-loop has a right-half-plane pole and T is negative at DC (phase -140 deg at 1 kHz). The closed
-filter is stable there (CM kick decay 0.0016 in the mc bench at ff_hot), but the phase margin of
-the opened loop is undefined and the cmloop post refuses it. Longer tail fingers (3 x 4 um
-against 1.25 x 2 um) did not move it. The other ten cases at ff_hot give 64.5 to 75.6 deg. This
-stays open: the tail needs more headroom at 85 C than the 1.08 V corners leave, or a CM
-reference whose tail headroom tracks temperature.
+this close to saturation. XG2 takes LP's CM to BP and XG1 takes BP's back to LP, so the outer CM
+path is positive. With the LP amplifier's loop opened at vcmcl, the LP node's CM impedance was
+high enough at ff_hot and fc = 0 that the outer loop exceeded unity, so the opened loop had a
+right-half-plane pole, T was negative at DC (phase -141 deg at 1 kHz) and the cmloop post
+refused it. The closed filter was stable there (CM kick decay 0.0016). Longer tail fingers
+(3 x 4 um against 1.25 x 2 um) did not cure it. A run with 50 mV more tail headroom at ff_hot
+did, which showed that the tails' gds was the cause.
+
+Tail headroom that follows the supply
+-------------------------------------
+
+The tail headroom (the CM reference's node sr) was 1.25 uA x 180 kohm of rppd, the same at every
+supply. 1.32 V leaves room for more, and the stack at ff_hot (pair 5.6 mV above Vdsat with a
+static 40 mV input) and the outer CM loop both wanted it. sr now sits on an rhigh divider at
+0.224 of vdd (0.236 V at ss_cold, 0.272 V at ff_hot), and the cascode line 200 kohm of rppd above
+it. In the whole signoff run every CM case now has 66.9 deg or more, and the worst saturation
+margin is 31.6 mV (ff_hot), 82.2 mV (tt), 86.5 mV (ss_cold) and 16.8 mV at slow, 85 C, 1.08 V.
+
+Operating point at ss_cold
+--------------------------
+
+At ss_cold ngspice's gmin and source stepping fail and the operating point is found by its
+transient op. The tune and startup benches take that point. The startup bench compares the end of
+a supply ramp with it, so a wrong state would show there (state_err_mv under 0.001 mV).

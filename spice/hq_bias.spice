@@ -76,9 +76,9 @@ XMcf pf iref df vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMpf pf pf vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 
 * CM REFERENCE
-* replica of a pair finger on a tail finger whose source node sr sits on a divider at 0.224 of
-* vdd, so vcm is the pair's Vgs plus 0.236 V of tail headroom at ss_cold (1.08 V) and 0.272 V at
-* ff_hot (1.32 V).
+* replica of a pair finger on a tail finger whose source node sr sits on a divider at 0.243 of
+* vdd, so vcm is the pair's Vgs plus about 0.25 V of tail headroom at 1.08 V and 0.29 V at
+* 1.32 V.
 * The divider is one material, so only its ratio counts. Headroom that rises with vdd keeps the
 * tails' gds low where the supply allows it, because that gds closes the outer CM loop through
 * XG1 and XG2, and a fixed 0.225 V left the LP loop opened at vcmcl unstable at ff_hot.
@@ -86,7 +86,7 @@ XMpc vcm pm vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u 
 XMrc vcm vcm sr vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMtc sr vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XRv vdd sr vss rhigh w=0.5u l=232u
-XRs sr vss vss rhigh w=0.5u l=67u
+XRs sr vss vss rhigh w=0.5u l=74.5u
 XCc vcm vss cap_cmim w=10u l=10u
 
 * CASCODE LINE
