@@ -52,49 +52,45 @@ their own and the bench would run twice.
 Run of 2026-12-23
 -----------------
 
-The run started at 21:56 UTC with ``python3 tools/crossings.py`` (the split top was up to date,
-so ``make crossings`` would have run the same). The tree was at commit 77d45eb, with uncommitted
-edits by others to the cmloop, mc and startup decks. The cells, ``heiquad.bench_tune`` and
-``heiquad.post`` were those of the commit. All ten runs gave their figures. These are schematic
-figures from that run.
+The run started at 22:39 UTC with ``python3 tools/crossings.py`` on the committed design with
+fc_typ = 28 and qc_typ = 3 (the tail headroom divider at 0.243 of vdd). All ten runs gave their
+figures. These are schematic figures from that run.
 
 ============ ======= ====== ========== ========== ========== ======= =========== ========== ==========
 crossing     fp      Q      BP gain    LP gain    noise      fc code sat. margin CM PM, LP  CM PM, BP
              (MHz)          (dB)       (dB)       (uV)               (mV)        (deg)      (deg)
 ============ ======= ====== ========== ========== ========== ======= =========== ========== ==========
-ss_hot_low   2.0007  6.6028 -1.7673    -1.6919    338.1      70      33.11       77.544     61.815
-ff_cold_high 1.9962  9.9659 1.7705     1.8735     348.41     9       49.14       68.595     48.368
-ff_hot_low   1.9973  8.6287 0.5574     0.6463     384.15     23      7.73        71.145     53.273
-tt_bcs       1.9988  9.1106 0.9981     1.1012     360.49     16      39.98       71.021     51.851
-tt_wcs       1.9997  7.8071 -0.3166    -0.2341    339.76     54      51.25       74.446     55.345
+ss_hot_low   2.0003  7.1051 -1.1428    -1.0588    349.46     66      27.64       76.433     75.838
+ff_cold_high 1.9951  9.6208 1.4715     1.5777     341.24     6       77.96       70.264     65.476
+ff_hot_low   1.9936  8.5749 0.4835     0.5832     379.92     20      24.74       72.849     69.523
+tt_bcs       2.0000  9.0367 0.9305     1.0371     357.72     13      67.90       72.653     68.658
+tt_wcs       2.0007  7.9462 -0.1702    -0.0823    341.52     51      88.39       75.302     71.472
 ============ ======= ====== ========== ========== ========== ======= =========== ========== ==========
 
-The whole run took 50 s of wall time. Each run used between 8 and 16 s of CPU:
-
-============ ============ ==============
-crossing     tune (CPU s) cmloop (CPU s)
-============ ============ ==============
-ss_hot_low   8.2          15.3
-ff_cold_high 14.6         13.6
-ff_hot_low   10.7         10.7
-tt_bcs       13.2         15.8
-tt_wcs       12.3         13.6
-============ ============ ==============
+The whole run took about 50 s of wall time, three runs at a time.
 
 Findings
 --------
 
-The trim search brought fp to within 0.2% of 2.0 MHz at every crossing, with codes from 9 to 70,
-so the search ends well inside the code range. Both node gains stay inside +-2 dB, with the
-smallest margin at ss_hot_low (-1.77 dB at BP) and ff_cold_high (+1.87 dB at LP).
+The trim search brings fp to within 0.3% of 2.0 MHz at every crossing, with codes from 6 to 66.
+At ff_cold_high the code is 6, closer to the bottom of the range than the 4 codes of margin that
+the budget asks for, but still inside it. Both node gains stay inside +-2 dB and every CM case has
+65.5 deg or more.
 
 These figures miss:
 
-- The BP CM loop's phase margin is below 55 deg at three crossings: 48.4 deg at ff_cold_high,
-  51.9 deg at tt_bcs and 53.3 deg at ff_hot_low. tt_wcs reaches 55.3 deg. At every crossing the
-  worst case is fc = 127 with no external load. The LP loop has 68.6 deg or more everywhere.
-- Q is 9.97 at ff_cold_high, above the 9.5 limit, so the one fixed Q code cannot hold Q there.
-- The saturation margin is 7.7 mV at ff_hot_low, against the 30 mV design target. It is set by
-  the input pair of XG1 with the static 40 mV input, and the device is still in saturation. The
-  other crossings have 33 to 51 mV.
-- The output noise is 338 to 384 uV at every crossing, above the 300 uV of the stretch row.
+- Q is 9.62 at ff_cold_high, above the 9.5 limit. qc_typ = 4 would bring it to about 9.4 and
+  leave the three corners at 7.1 to 8.6, but the typical Q code is chosen to centre Q over the
+  three locked corners, which qc_typ = 3 does. The case is on the pending list.
+- The saturation margin is 27.6 mV at ss_hot_low (a tail with the static 40 mV input) and 24.7 mV
+  at ff_hot_low (XG3's cascode), against the 30 mV design target. Both devices are in saturation.
+- The output noise is 341 to 380 uV at every crossing, above the 300 uV of the stretch row.
+
+Earlier runs
+------------
+
+A run at 21:56 UTC, before the CM amplifier and the tail headroom were changed, gave BP CM margins
+of 48.4 to 55.3 deg, Q 9.97 at ff_cold_high and 7.7 mV of saturation margin at ff_hot_low. A run
+at 22:31 UTC, with the tail headroom at 0.224 of vdd, found the LP loop opened at vcmcl unstable at
+ss_hot_low and fc = 127 (the outer CM loop of doc/failures.rst), which the divider at 0.243 of vdd
+removed.
