@@ -1,8 +1,6 @@
 """dist bench: trim search on the fp code, then HD3 at fp and the two-tone selectivity."""
 
-import sys
-
-from heiquad import bench_tune, measure, sim, tones
+from heiquad import bench_tune, sim, tones
 
 TRAN = """.control
 save bpp bpn
@@ -47,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, sim.SimError) as error:
-        print(f"dist: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main("dist", main)

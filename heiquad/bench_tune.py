@@ -1,10 +1,6 @@
 """tune bench: trim search on the fp code, then the tuned filter's figures."""
 
-import sys
-
-import numpy as np
-
-from heiquad import measure, sim, trim, wrdata
+from heiquad import measure, response as response_figures, sim, trim
 
 TARGET_HZ = 2.0e6
 SIGNAL_PATH = ["XGin", "XG4", "XG2", "XG3", "XG1"]
@@ -23,8 +19,7 @@ def response(folder, fc, qc, name, points=100, start="500k", stop="8Meg"):
     """fp, Q and node gains of the filter at one code pair, from an .ac run."""
     analysis = AC.format(points=points, start=start, stop=stop, name=name)
     sim.run(sim.filter_deck(f"Heiquad response at fc = {fc}", analysis, fc, qc), folder, name)
-    data = wrdata.read_wrdata(folder / f"{name}.txt", ["hbp", "hlp"], complex_names=["hbp", "hlp"])
-    return measure.bandpass_figures(data["frequency"], data["hbp"], data["hlp"])
+    return measure.bandpass_figures(*response_figures.read(folder / f"{name}.txt"))
 
 
 def trim_fc(folder, qc):
@@ -84,17 +79,10 @@ def main():
     fc = trim_fc(folder, qc)
     tuned = response(folder, fc, qc, "tuned", points=400, start="1Meg", stop="4Meg")
     print(f"fc_code = {fc}")
-    print(f"fp_mhz = {tuned['fp_hz'] / 1e6:.5f}")
-    print(f"q = {tuned['q']:.4f}")
-    print(f"gain_bp_db = {tuned['gain_bp_db']:.4f}")
-    print(f"gain_lp_db = {tuned['gain_lp_db']:.4f}")
+    response_figures.print_figures(tuned)
     print(f"noise_uvrms = {noise_uvrms(folder, fc, qc):.2f}")
     print(f"sat_margin_mv = {sat_margin_mv(folder, fc, qc):.2f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, sim.SimError) as error:
-        print(f"tune: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main("tune", main)

@@ -1,12 +1,4 @@
-"""Measurements of the Heiquad bandpass biquad from simulator data.
-
-Every function takes plain numpy arrays (as read by heiquad.wrdata.read_wrdata)
-and returns plain numbers. Missing, empty, NaN, mismatched, non-monotonic or
-otherwise garbled input raises MeasureError, and so does a result that the data
-cannot decide (no -3 dB point on one side, no unity crossing of a loop gain, a
-window outside the data, ...). No function returns a default number in place of
-a failure.
-"""
+"""Figures of the filter from simulator data. A figure that the data cannot decide raises MeasureError."""
 
 import math
 
@@ -159,7 +151,6 @@ def bandpass_figures(freq, h_bp, h_lp):
 
     x = np.log10(f)
     yb = 20.0 * np.log10(np.abs(hb))
-    yl = 20.0 * np.log10(np.abs(hl))
 
     k = int(np.argmax(yb))
     if k == 0 or k == len(f) - 1:

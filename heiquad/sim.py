@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -125,3 +126,14 @@ def signoff_dir():
     if not folder:
         raise SimError("SIGNOFF_DIR is not set (run through signoff)")
     return pathlib.Path(folder)
+
+
+def bench_main(name, body):
+    """Run a bench's main: a measurement or simulation that fails exits 1 with its message."""
+    from heiquad.measure import MeasureError
+
+    try:
+        body()
+    except (MeasureError, SimError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

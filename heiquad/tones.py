@@ -1,10 +1,6 @@
 """Tone figures of a transient: selectivity of 2.0 MHz over 3.0 MHz, and HD3."""
 
-import os
-import pathlib
-import sys
-
-from heiquad import measure, wrdata
+from heiquad import measure, sim, wrdata
 
 SETTLE_S = 12e-6
 F_BASE = 1.0e6
@@ -24,15 +20,8 @@ def hd3(path, f0, periods=20):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set (run through signoff)")
-    print(f"sel_db = {selectivity_db(pathlib.Path(folder) / 'tones.txt'):.3f}")
+    print(f"sel_db = {selectivity_db(sim.signoff_dir() / 'tones.txt'):.3f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"func: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main("func", main)

@@ -1,21 +1,7 @@
-"""Reader for the text files that ngspice's `wrdata` writes.
+"""Reader for ngspice wrdata files, written with wr_singlescale and wr_vecnames set.
 
-Format, as ngspice-45 writes it with `set wr_singlescale` and `set wr_vecnames`:
-
-    frequency       v(bp)           v(bp)           v(lp)           v(lp)           mag(v(bp))
-    1.40000000e+06  2.85941038e-02  1.66662776e-01  2.38089680e-01 -4.08487197e-02  1.69097912e-01
-
-One header line, each name printed as " %-15s" (a longer name is printed whole,
-after one space); then one row per point, each value as " % .8e". The scale
-(frequency, time, v-sweep, ...) comes first and once. A complex vector takes two
-columns, real then imaginary, and its name is printed twice, once over each; a
-real vector takes one. Expressions keep the text they were written with, spaces
-included (`wrdata f v(b) - v(a)` gives the name "v(b) - v(a)").
-
-Without wr_singlescale, the scale column is repeated before every vector: this
-reader accepts that too and checks that the copies agree. Without wr_vecnames
-there is no header, and the file is refused. `set appendwrite` puts a second
-header in the middle of the file: refused as well.
+ngspice-45 writes one header line, then a row a point. A complex vector takes two columns (real,
+then imaginary) and its name appears over both. Expressions keep their text, spaces included.
 """
 
 import re

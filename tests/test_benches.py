@@ -1,7 +1,5 @@
-import math
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 import pytest
