@@ -49,7 +49,7 @@ S1   high     a 1.4% Gm error between XGin and XG4 moves     mc prints both node
               the BP gain by 15% (sigma), no row saw it      fingers of 3 x 4 um (gain sigma      sample within 0 +-2 dB)
                                                              0.40 dB in the ss_cold mc run)
 S2   high     slow, 85 C, 1.08 V closes the CM window       gm/ID tables at that crossing; no    rows fp_tuned_ss_hot, q_ss_hot and
-                                                             PMOS cascodes (window open, 16.8 mV  sat_margin_ss_hot (tune at ss_cold
+                                                             PMOS cascodes (window open, 27.6 mV  sat_margin_ss_hot (tune at ss_cold
                                                              of margin in the tune run)           moved to 85 C)
 S3   medium   start-up can settle in a dead state and still  the startup bench compares the end  rows startup_state and startup_cm
               meet settle_us                                 of the ramp with the full-supply

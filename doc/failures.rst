@@ -102,9 +102,12 @@ Tail headroom that follows the supply
 The tail headroom (the CM reference's node sr) was 1.25 uA x 180 kohm of rppd, the same at every
 supply. 1.32 V leaves room for more, and the stack at ff_hot (pair 5.6 mV above Vdsat with a
 static 40 mV input) and the outer CM loop both wanted it. sr now sits on an rhigh divider at
-0.224 of vdd (0.236 V at ss_cold, 0.272 V at ff_hot), and the cascode line 200 kohm of rppd above
-it. In the whole signoff run every CM case now has 66.9 deg or more, and the worst saturation
-margin is 31.6 mV (ff_hot), 82.2 mV (tt), 86.5 mV (ss_cold) and 16.8 mV at slow, 85 C, 1.08 V.
+0.243 of vdd (0.248 V at ss_cold, 0.291 V at ff_hot), and the cascode line 200 kohm of rppd above
+it. A first divider at 0.224 of vdd still left the opened LP loop unstable at slow, 85 C, 1.08 V
+with fc = 127 (make crossings), which 0.243 removed. In the whole signoff run every CM case now has
+67.1 deg or more, and the worst saturation margin is 34.0 mV (ff_hot), 81.2 mV (tt), 97.8 mV
+(ss_cold) and 27.6 mV at slow, 85 C, 1.08 V. The higher headroom costs Q at 1.08 V (7.24 at
+ss_cold), which qc_typ = 3 still centres.
 
 Operating point at ss_cold
 --------------------------
