@@ -9,10 +9,11 @@ XMsr s1 vdd nref vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u 
 XMref nref nref vss vss sg13_lv_nmos w=32u l=2u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u
 
 * FP DAC
-* master current is (32 + fc) units at gm/ID 20. Each branch has a series switch in deep
-* triode (1 to 2 mV), the fixed one too.
-XMd32 d32 nref vss vss sg13_lv_nmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
-XMs32 dsum vdd d32 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* master current is (28 + fc) units at gm/ID 20, so fc = 0 gives 0.47 of the typical current
+* and fp reaches 1.4 MHz at tt. Each branch has a series switch in deep triode (1 to 2 mV), the
+* fixed one too.
+XMd28 d28 nref vss vss sg13_lv_nmos w=14u l=2u ng=28 as=2.81p ad=2.66p ps=26.24u pd=24.64u
+XMs28 dsum vdd d28 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMd0 d0 nref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMs0 dsum fc0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd1 d1 nref vss vss sg13_lv_nmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
