@@ -24,7 +24,7 @@ R4   high     pair and NMOS cascode share one Vgs, so a long pair L = 0.15 um ch
               low-Vth pair is in triode at ff_hot            tables, cascode line 0.25 V above    and slow 85 C (make tables);
                                                              the tail headroom                    sat_margin with a static 40 mV input
 R5   high     a 6-bit code spanned only 1.5 to 2.5 MHz       7-bit fc, master current             rows tune_low and tune_high
-                                                             (32 + fc)/64 of iref                 (tunerange at tt); tune prints fc_code
+                                                             (28 + fc)/64 of iref                 (tunerange at tt); tune prints fc_code
 R6   medium   fp spread sits at the crossings, not at the    the crossings are a make target      make crossings (records in
               three corners                                  running tune and cmloop              doc/crossings.rst)
 R7   medium   one CM amplifier cannot serve both nodes       hq_cmfb_bp with four times the tail  rows cm_pm_bp and cm_pm_lp at fc 0,

@@ -115,3 +115,20 @@ Operating point at ss_cold
 At ss_cold ngspice's gmin and source stepping fail and the operating point is found by its
 transient op. The tune and startup benches take that point. The startup bench compares the end of
 a supply ramp with it, so a wrong state would show there (state_err_mv under 0.001 mV).
+
+Output noise (stretch row)
+--------------------------
+
+The stretch row asks for 300 uV from 1 to 3 MHz. The tune bench gives 348 uV at tt, 297 uV at
+ss_cold and 385 uV at ff_hot. A .noise run at tt with per-device contributions puts the PMOS
+fixed loads first, then the degeneration resistors and the pairs. We tried or worked through
+three ways down:
+
+- Half the degeneration (rppd 50 um instead of 100 um): 333 uV at tt, but the tuned codes fell
+  to 9 to 30 and HD3 rose from -57 to -51 dBc. Not kept.
+- Loads in stronger inversion, for less gm at the same current: they need more Vdsat than the
+  window at 1.08 V leaves (the loads were widened to W/L = 3 for exactly that reason).
+- More capacitance: the noise goes as sqrt(kT/C), so 300 uV needs about 1.35 times C, and Gm and
+  current with it, which takes the power from 157 uW to about 210 uW against 200 uW.
+
+The row stays unmet and is printed on the pending list.

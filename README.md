@@ -30,11 +30,11 @@ is a static level (0 or vdd). The CM reference vcm is a pin, for the driving sta
 | lpp, lpn | out | lowpass node, about 0 dB at fp |
 | vcm | out | CM reference for the driving stage |
 | iref | in | 10 uA reference current into the pin |
-| fc6..fc0 | in | fp code, master current (32 + fc)/64 of iref, static 0 or vdd |
+| fc6..fc0 | in | fp code, master current (28 + fc)/64 of iref, static 0 or vdd |
 | qc3..qc0 | in | Q code, XG3's tail 0.5 (12 + qc)/19 of a finger, static 0 or vdd |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The typical codes are fc_typ = 28 (what the trim search finds at tt) and qc_typ = 3 (which centres
+The typical codes are fc_typ = 32 (what the trim search finds at tt) and qc_typ = 3 (which centres
 Q over the three corners), in benches/codes.inc.
 
 ## Design notes
@@ -56,26 +56,26 @@ open). The full per-corner values are in build/signoff/heiquad/spec/values.csv a
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| fp, tuned (MHz) | 1.94 to 2.06 | 1.997 (fc 28) | 1.995 (fc 40) | 1.991 (fc 18) | met |
+| fp, tuned (MHz) | 1.94 to 2.06 | 1.997 (fc 32) | 1.995 (fc 44) | 1.991 (fc 22) | met |
 | Q at qc_typ = 3, tuned | 6.5 to 9.5 | 8.53 | 7.24 | 8.78 | met |
 | BP gain at fp (dB) | 0 +-2 | +0.44 | -0.98 | +0.69 | met |
 | LP gain at fp (dB) | 0 +-2 | +0.53 | -0.89 | +0.79 | met |
 | HD3, 80 mV peak at fp (dBc) | -35 or less | -57.0 | -61.2 | -55.9 | met |
 | CM phase margin, LP (deg, 6 cases) | 55 or more | 73.9 and up | 77.1 and up | 71.7 and up | met |
-| CM phase margin, BP (deg, 6 cases) | 55 or more | 69.9 and up | 74.7 and up | 67.1 and up | met |
+| CM phase margin, BP (deg, 6 cases) | 55 or more | 69.9 and up | 74.7 and up | 67.2 and up | met |
 | power at typical codes (uW) | 200 or less | 157.5 | | | met |
 | 2.0 over 3.0 MHz, typical codes (dB) | 13 or more | 17.3 | | | met |
 | 2.0 over 3.0 MHz, tuned (dB) | 13 or more | 17.3 | 15.9 | 17.6 | met |
 | kick decay, typical codes | 0.1 or less | 0.0020 | 0.0016 | 0.0013 | met |
 | start-up settling (us) | 20 or less | 3.4 | 4.7 | 3.2 | met |
-| mismatch, 30 samples at ss_cold | Q 6 to 11, fp sigma 3% or less, decay 0.1 or less | | Q 7.21 to 8.05, sigma 1.01%, decay 0.0025 or less | | met |
-| mismatch, node gains (project rows) | 0 +-2 dB | | BP -1.31 to +0.30, LP -1.21 to +0.46 | | met |
+| mismatch, 30 samples at ss_cold | Q 6 to 11, fp sigma 3% or less, decay 0.1 or less | | Q 7.22 to 8.04, sigma 0.92%, decay 0.0022 or less | | met |
+| mismatch, node gains (project rows) | 0 +-2 dB | | BP -1.30 to +0.26, LP -1.20 to +0.41 | | met |
 | saturation margin (project row, mV) | 30 or more | 81.2 | 97.8 | 34.0 | met |
 | output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 348 | 297 | 385 | missed |
-| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.474 and 2.843 | | | low end missed |
+| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.371 and 2.822 | | | met |
 | model fp against transistors | 3% or less | | | | not built |
 
-Slow, 85 C, 1.08 V is run as a governing case (project rows): fp 2.000 MHz at fc 66, Q 7.11 and
+Slow, 85 C, 1.08 V is run as a governing case (project rows): fp 2.000 MHz at fc 70, Q 7.11 and
 27.6 mV of saturation margin. The crossings outside CI are recorded in doc/crossings.rst.
 
 Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
