@@ -52,19 +52,19 @@ their own and the bench would run twice.
 Run of 2026-12-23
 -----------------
 
-The run started at 22:39 UTC with ``python3 tools/crossings.py`` on the committed design with
-fc_typ = 28 and qc_typ = 3 (the tail headroom divider at 0.243 of vdd). All ten runs gave their
-figures. These are schematic figures from that run.
+The run started at 22:52 UTC with ``python3 tools/crossings.py`` on the committed design with
+fc_typ = 32 and qc_typ = 3 (the fp DAC at (28 + fc) units, the tail headroom divider at 0.243 of
+vdd). All ten runs gave their figures. These are schematic figures from that run.
 
 ============ ======= ====== ========== ========== ========== ======= =========== ========== ==========
 crossing     fp      Q      BP gain    LP gain    noise      fc code sat. margin CM PM, LP  CM PM, BP
              (MHz)          (dB)       (dB)       (uV)               (mV)        (deg)      (deg)
 ============ ======= ====== ========== ========== ========== ======= =========== ========== ==========
-ss_hot_low   2.0003  7.1051 -1.1428    -1.0588    349.46     66      27.64       76.433     75.838
-ff_cold_high 1.9951  9.6208 1.4715     1.5777     341.24     6       77.96       70.264     65.476
-ff_hot_low   1.9936  8.5749 0.4835     0.5832     379.92     20      24.74       72.849     69.523
-tt_bcs       2.0000  9.0367 0.9305     1.0371     357.72     13      67.90       72.653     68.658
-tt_wcs       2.0007  7.9462 -0.1702    -0.0823    341.52     51      88.39       75.302     71.472
+ss_hot_low   2.0003  7.1050 -1.1430    -1.0590    349.46     70      27.64       76.637     75.842
+ff_cold_high 1.9951  9.6208 1.4715     1.5777     341.24     10      77.96       70.316     65.554
+ff_hot_low   1.9936  8.5749 0.4835     0.5832     379.92     24      24.74       72.909     69.551
+tt_bcs       2.0001  9.0367 0.9304     1.0370     357.72     17      67.90       72.699     68.716
+tt_wcs       2.0008  7.9461 -0.1703    -0.0824    341.52     55      88.39       75.347     71.535
 ============ ======= ====== ========== ========== ========== ======= =========== ========== ==========
 
 The whole run took about 50 s of wall time, three runs at a time.
@@ -72,9 +72,8 @@ The whole run took about 50 s of wall time, three runs at a time.
 Findings
 --------
 
-The trim search brings fp to within 0.3% of 2.0 MHz at every crossing, with codes from 6 to 66.
-At ff_cold_high the code is 6, closer to the bottom of the range than the 4 codes of margin that
-the budget asks for, but still inside it. Both node gains stay inside +-2 dB and every CM case has
+The trim search brings fp to within 0.3% of 2.0 MHz at every crossing, with codes from 10 to
+70, so every search ends well inside the code range. Both node gains stay inside +-2 dB and every CM case has
 65.5 deg or more.
 
 These figures miss:
