@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from heiquad import measure, wrdata
+from heiquad import measure, response, wrdata
 from heiquad.measure import MeasureError
 
 # CMLOOP CASES
@@ -36,8 +36,7 @@ def _read(folder, name, vectors, complex_names=None):
 
 def ac_response(folder, name):
     """bandpass_figures of a file holding the differential responses hbp and hlp."""
-    data = _read(folder, name, ["hbp", "hlp"], complex_names=["hbp", "hlp"])
-    return measure.bandpass_figures(data["frequency"], data["hbp"], data["hlp"])
+    return measure.bandpass_figures(*response.read(pathlib.Path(folder) / name))
 
 
 def node_signals(data):
