@@ -8,54 +8,52 @@ named in the last column are in ``signoff/heiquad.toml`` or the locked limits.
 First review
 ------------
 
-==== ======== ============================================== ==================================== ======================================
-id   severity failing case                                   fix                                  covered by
-==== ======== ============================================== ==================================== ======================================
-R1   high     decay read on single-ended v(bp) with its DC:  decay on BP and LP differential and  tests/test_measure.py (ring plus 5 mV
-              3 mV of offset gave 0.42 for a stable ring     each node's CM, means removed,       offset under 0.1, offset alone an
-                                                             windows [0.5, 2.5] and [9, 11] us    error); rows no_oscillation, mc_*
-R2   high     mc kicked only the differential mode, so a     mc adds a CM kick into all four      mc bench, rows mc_no_oscillation and
-              CM ring was never seen                         outputs and judges each node's CM    no_oscillation
-R3   high     CM window at ss_cold closed once margins and   no PMOS cascodes, W/L = 3 loads,     row sat_margin (tune.sat_margin_mv
-              the top code were counted                      vcm from a pair replica on a tail    at every corner), tune at the
-                                                             headroom of 0.224 vdd
-                                                                                                  crossings (make crossings)
-R4   high     pair and NMOS cascode share one Vgs, so a long pair L = 0.15 um chosen from gm/ID     gm/ID tables at tt, ss_cold, ff_hot
-              low-Vth pair is in triode at ff_hot            tables, cascode line 0.25 V above    and slow 85 C (make tables);
-                                                             the tail headroom                    sat_margin with a static 40 mV input
-R5   high     a 6-bit code spanned only 1.5 to 2.5 MHz       7-bit fc, master current             rows tune_low and tune_high
-                                                             (28 + fc)/64 of iref                 (tunerange at tt); tune prints fc_code
-R6   medium   fp spread sits at the crossings, not at the    the crossings are a make target      make crossings (records in
-              three corners                                  running tune and cmloop              doc/crossings.rst)
-R7   medium   one CM amplifier cannot serve both nodes       hq_cmfb_bp with four times the tail  rows cm_pm_bp and cm_pm_lp at fc 0,
-                                                             diode of hq_cmfb_lp, both from the   fc_typ and 127 with 0 and 0.25 pF
-                                                             fp-coded tail line
-R8   medium   a trimmed Q sees the spread of the phase       4-bit Q DAC, XG3 tail                rows q_fixed_code and q_ss_hot
-              error, and a 3-bit DAC could not trim down     0.5 (12 + qc)/19 of a finger,
-                                                             qc_typ = 3 centres Q
-R9   medium   the driver's CM came from vcm through an       the 500 ohm halves return straight   benches/dut.inc, used by every deck
-              ideal buffer                                   to the vcm pin                       and by the command benches
-R10  high     the floating MIM left the CM pole to the       grounded 1 pF a side in hq_cint      cmloop at 0 and 0.25 pF of load,
-              bench's load                                   (four times the load)                every case printed and judged
-==== ======== ============================================== ==================================== ======================================
+==== ======== ============================================ ====================================== ======================================
+id   severity failing case                                 fix                                    covered by
+==== ======== ============================================ ====================================== ======================================
+R1   high     decay read on single-ended v(bp) with its    decay on BP and LP differential and    tests/test_measure.py (ring plus 5 mV
+              DC: 3 mV of offset gave 0.42 for a stable    each node's CM, means removed, windows offset under 0.1, offset alone an
+              ring                                         [0.5, 2.5] and [9, 11] us              error); rows no_oscillation, mc_*
+R2   high     mc kicked only the differential mode, so a   mc adds a CM kick into all four        mc bench, rows mc_no_oscillation and
+              CM ring was never seen                       outputs and judges each node's CM      no_oscillation
+R3   high     CM window at ss_cold closed once margins and no PMOS cascodes, W/L = 3 loads, vcm   row sat_margin (tune.sat_margin_mv at
+              the top code were counted                    from a pair replica on a tail headroom every corner), tune at the crossings
+                                                           of 0.243 vdd                           (make crossings)
+R4   high     pair and NMOS cascode share one Vgs, so a    pair L = 0.15 um chosen from gm/ID     gm/ID tables at tt, ss_cold, ff_hot
+              long low-Vth pair is in triode at ff_hot     tables, cascode line 0.25 V above the  and slow 85 C (make tables);
+                                                           tail headroom                          sat_margin with a static 40 mV input
+R5   high     a 6-bit code spanned only 1.5 to 2.5 MHz     7-bit fc, master current (28 + fc)/64  rows tune_low and tune_high (tunerange
+                                                           of iref                                at tt); tune prints fc_code
+R6   medium   fp spread sits at the crossings, not at the  the crossings are a make target        make crossings (records in
+              three corners                                running tune and cmloop                doc/crossings.rst)
+R7   medium   one CM amplifier cannot serve both nodes     hq_cmfb_bp with four times the tail    rows cm_pm_bp and cm_pm_lp at fc 0,
+                                                           and diode of hq_cmfb_lp, both from the fc_typ and 127 with 0 and 0.25 pF
+                                                           fp-coded tail line
+R8   medium   a trimmed Q sees the spread of the phase     4-bit Q DAC, XG3 tail 0.5 (12 + qc)/19 rows q_fixed_code and q_ss_hot
+              error, and a 3-bit DAC could not trim down   of a finger, qc_typ = 3 centres Q
+R9   medium   the driver's CM came from vcm through an     the 500 ohm halves return straight to  benches/dut.inc, used by every deck
+              ideal buffer                                 the vcm pin                            and by the command benches
+R10  high     the floating MIM left the CM pole to the     grounded 1 pF a side in hq_cint (four  cmloop at 0 and 0.25 pF of load, every
+              bench's load                                 times the load)                        case printed and judged
+==== ======== ============================================ ====================================== ======================================
 
 Second review
 -------------
 
-==== ======== ============================================== ==================================== ======================================
-id   severity failing case                                   fix                                  covered by
-==== ======== ============================================== ==================================== ======================================
-S1   high     a 1.4% Gm error between XGin and XG4 moves     mc prints both node gains; tail     rows mc_gain_bp and mc_gain_lp (every
-              the BP gain by 15% (sigma), no row saw it      fingers of 3 x 4 um (gain sigma      sample within 0 +-2 dB)
-                                                             0.40 dB in the ss_cold mc run)
-S2   high     slow, 85 C, 1.08 V closes the CM window       gm/ID tables at that crossing; no    rows fp_tuned_ss_hot, q_ss_hot and
-                                                             PMOS cascodes (window open, 27.6 mV  sat_margin_ss_hot (tune at ss_cold
-                                                             of margin in the tune run)           moved to 85 C)
-S3   medium   start-up can settle in a dead state and still  the startup bench compares the end  rows startup_state and startup_cm
-              meet settle_us                                 of the ramp with the full-supply
-                                                             operating point, and checks the
-                                                             nodes' CM there against vcm
-==== ======== ============================================== ==================================== ======================================
+==== ======== ============================================ ====================================== ======================================
+id   severity failing case                                 fix                                    covered by
+==== ======== ============================================ ====================================== ======================================
+S1   high     a 1.4% Gm error between XGin and XG4 moves   mc prints both node gains; tail        rows mc_gain_bp and mc_gain_lp (every
+              the BP gain by 15% (sigma), no row saw it    fingers of 3 x 4 um (gain sigma about  sample within 0 +-2 dB)
+                                                           0.4 dB in the ss_cold mc run)
+S2   high     slow, 85 C, 1.08 V closes the CM window      gm/ID tables at that crossing; no PMOS rows fp_tuned_ss_hot, q_ss_hot and
+                                                           cascodes (window open, 27.6 mV of      sat_margin_ss_hot (tune at ss_cold
+                                                           margin in the tune run)                moved to 85 C)
+S3   medium   start-up can settle in a dead state and      the startup bench compares the end of  rows startup_state and startup_cm
+              still meet settle_us                         the ramp with the full-supply
+                                                           operating point, and checks the nodes'
+                                                           CM there against vcm
+==== ======== ============================================ ====================================== ======================================
 
 Two parts of the plan's coverage are not built yet and stand on the pending list: the block bench
 that prints each node's phase error at 2 MHz (R8), and the CM loops at qc = 0 and 15 (R7), since
