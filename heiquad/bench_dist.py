@@ -38,7 +38,8 @@ def main():
     print(f"hd3_dbc = {tones.hd3(folder / 'hd3.txt', fp, periods):.3f}")
 
     deck = sim.filter_deck("Heiquad 2.0 and 3.0 MHz tones, 40 mV peak each",
-                           TRAN.format(stop="22.2u", name="tones"), fc, qc,
+                           TRAN.format(stop=tones.SETTLE_S + tones.WINDOW_PERIODS / tones.F_BASE
+                                       + 0.2e-6, name="tones"), fc, qc,
                            sources=tone_sources([2.0e6, 3.0e6], 0.04))
     sim.run(deck, folder, "tones")
     print(f"sel_db = {tones.selectivity_db(folder / 'tones.txt'):.3f}")
