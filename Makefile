@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all tables check test signoff sim response crossings clean
+.PHONY: all tables layout rules check test signoff sim response crossings clean
 
-all: tables build/cmloop/heiquad_cmbreak.spice
+all: tables layout build/cmloop/heiquad_cmbreak.spice
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the corners that size the cells
 tables: build/gmid/tt.csv
@@ -20,7 +20,15 @@ build/gmid/tt.csv: tools/gmid.py heiquad/sim.py
 build/cmloop/heiquad_cmbreak.spice: tools/cmloop_top.py spice/heiquad.spice spice/hq_cmfb_bp.spice spice/hq_cmfb_lp.spice
 	$(PYTHON) tools/cmloop_top.py --out $@
 
-check: all test signoff
+# the drawn core, one GDS a cell in build/gds
+layout:
+	$(PYTHON) layout/core.py --out build/gds
+
+# our own measurement of LU.b and the wide-metal spacing on every drawn cell
+rules: layout
+	$(PYTHON) tools/rules.py build/gds/*.gds
+
+check: all test rules signoff
 
 test:
 	$(PYTHON) -m pytest -q

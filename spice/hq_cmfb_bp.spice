@@ -18,9 +18,4 @@ XMb2 vcmc vcm sb vss sg13_lv_nmos w=2u l=0.3u ng=2 as=0.68p ad=0.38p ps=5.36u pd
 XMx x x vdd vdd sg13_lv_pmos w=57.6u l=2u ng=32 as=11.48p ad=10.94p ps=73.96u pd=69.76u
 XMy vcmc vcmc vdd vdd sg13_lv_pmos w=57.6u l=2u ng=32 as=11.48p ad=10.94p ps=73.96u pd=69.76u
 
-* WIRE LOADS
-Xw1 sa vss cparasitic c=2f
-Xw2 sb vss cparasitic c=2f
-Xw3 x vss cparasitic c=2f
-Xw4 vcmc vss cparasitic c=25f
 .ends hq_cmfb_bp

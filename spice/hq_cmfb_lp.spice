@@ -18,9 +18,4 @@ XMb2 vcmc vcm sb vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMx x x vdd vdd sg13_lv_pmos w=14.4u l=2u ng=8 as=3.276p ad=2.736p ps=21.64u pd=17.44u
 XMy vcmc vcmc vdd vdd sg13_lv_pmos w=14.4u l=2u ng=8 as=3.276p ad=2.736p ps=21.64u pd=17.44u
 
-* WIRE LOADS
-Xw1 sa vss cparasitic c=2f
-Xw2 sb vss cparasitic c=2f
-Xw3 x vss cparasitic c=2f
-Xw4 vcmc vss cparasitic c=10f
 .ends hq_cmfb_lp

@@ -31,11 +31,4 @@ XM6 outp vload vdd vdd sg13_lv_pmos w=96u l=4u ng=8 as=21.84p ad=18.24p ps=123.6
 XM7 outn vcmc vdd vdd sg13_lv_pmos w=14.4u l=2u ng=8 as=3.276p ad=2.736p ps=21.64u pd=17.44u
 XM8 outp vcmc vdd vdd sg13_lv_pmos w=14.4u l=2u ng=8 as=3.276p ad=2.736p ps=21.64u pd=17.44u
 
-* WIRE LOADS
-Xw1 sp vss cparasitic c=3f
-Xw2 sn vss cparasitic c=3f
-Xw3 dp vss cparasitic c=2f
-Xw4 dn vss cparasitic c=2f
-Xw5 outp vss cparasitic c=5f
-Xw6 outn vss cparasitic c=5f
 .ends hq_ota

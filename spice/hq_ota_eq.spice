@@ -31,11 +31,4 @@ XM6 outp vload vdd vdd sg13_lv_pmos w=84u l=4u ng=7 as=17.76p ad=17.76p ps=98.96
 XM7 outn vcmc vdd vdd sg13_lv_pmos w=12.6u l=2u ng=7 as=2.664p ad=2.664p ps=17.36u pd=17.36u
 XM8 outp vcmc vdd vdd sg13_lv_pmos w=12.6u l=2u ng=7 as=2.664p ad=2.664p ps=17.36u pd=17.36u
 
-* WIRE LOADS
-Xw1 sp vss cparasitic c=3f
-Xw2 sn vss cparasitic c=3f
-Xw3 dp vss cparasitic c=2f
-Xw4 dn vss cparasitic c=2f
-Xw5 outp vss cparasitic c=5f
-Xw6 outn vss cparasitic c=5f
 .ends hq_ota_eq
