@@ -1,6 +1,7 @@
 * Bench conditions around the IP: the driver's 500 ohm halves return to vcm, the next stage's
 * 0.25 pF on every output, iref from vdd, code pins through 1 kohm, vdd through 1 ohm.
-* The deck sets fc, qc, cload (0.25 pF) and the sources Vsp and Vsn from srcp and srcn to vcm.
+* The deck sets fc, qc, cload (0.25 pF), its own Xdut line and the sources Vsp and Vsn from srcp
+* and srcn to vcm.
 
 * SUPPLY
 Vsup vsup 0 {vdd}
@@ -39,9 +40,6 @@ Rqc0 cq0 qc0 1k
 Rqc1 cq1 qc1 1k
 Rqc2 cq2 qc2 1k
 Rqc3 cq3 qc3 1k
-
-* DUT
-Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd 0 heiquad
 
 * NEXT STAGE
 Clbpp bpp 0 {cload}

@@ -4,6 +4,9 @@ Heiquad response and kick decay at the typical codes
 .include $ROOT/spice/heiquad.spice
 .include $ROOT/benches/dut.inc
 
+* DUT
+Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd 0 heiquad
+
 * KICKS
 * Each kick has a main mode and a smaller part of the other one, so that all eight decay
 * windows ring even in a circuit without mismatch, which converts neither mode into the other.

@@ -3,6 +3,9 @@ Heiquad supply power at rest
 .param fc=fc_typ qc=qc_typ cload=0.25p
 .include $ROOT/spice/heiquad.spice
 .include $ROOT/benches/dut.inc
+
+* DUT
+Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd 0 heiquad
 Vsp srcp vcm dc 0
 Vsn srcn vcm dc 0
 .control

@@ -55,6 +55,32 @@ S3   medium   start-up can settle in a dead state and      the startup bench com
                                                            CM there against vcm
 ==== ======== ============================================ ====================================== ======================================
 
-Two parts of the plan's coverage are not built yet and stand on the pending list: the block bench
-that prints each node's phase error at 2 MHz (R8), and the CM loops at qc = 0 and 15 (R7), since
-cmloop runs its six fc and load cases at qc_typ.
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed on the schematic by reading every netlist and bench and by
+short runs of its own. These are its findings and how the design answers them.
+
+==== ======== ============================================ ====================================== ======================================
+id   severity failing case                                 fix                                    covered by
+==== ======== ============================================ ====================================== ======================================
+F1   high     the saturation margin was read at the        dist saves Vds and Vdsat of every      rows peak_margin (0 mV, every corner),
+              operating point, and at the signal peak      signal-path device in the HD3 run and  peak_margin_ss_hot and sat_margin
+              (80 mV at fp) XG3's cascodes were 27.5 mV in prints the least margin; XG3 has no    (30 mV design target); make crossings
+              triode at ff_hot                             cascode (its gate and drain chain are  with dist at every crossing
+                                                           one net); XG4 has its own cascode line
+                                                           and LP's CM reference sits 10 mV above
+                                                           vcm, which gives XG1 the room
+F2   medium   no figure checked the bias cell: XMpk and    PMOS master line at a quarter of the   rows bias_margin (0 mV) and qdac_err
+              XMcd in triode at ss_cold and fc 127, the Q  density, XMcd twice as wide, a PMOS Q  (5%), bias bench at fc 0 and 127 with
+              DAC units in triode at ff_hot, XG3's tail    DAC of 0.5 um fingers matched to the   qc 0 and 15 at every corner
+              21 to 40% above its share                    master's, XG3's tail and the vtq diode
+                                                           of matched 0.75 x 8 um units
+F3   low      XG4 carries the noise of 7 fingers for a     stated in the datasheet with both      the datasheet's noise table (not
+              net input of 1/8 of XGin: 348 uV with XG4    figures                                written yet; datasheet on
+              and 321 uV without at tt                                                            signoff/pending)
+==== ======== ============================================ ====================================== ======================================
+
+One part of the plan's coverage is not built yet and stands on the pending list: the block bench
+that prints each node's phase error at 2 MHz (R8). The CM loops are run at qc = 0, qc_typ and 15
+(R7) in the cmloop bench, with fc = 0, fc_typ and 127 and both loads, 18 cases for each loop.

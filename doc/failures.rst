@@ -132,3 +132,80 @@ three ways down:
   current with it, which takes the power from 157 uW to about 210 uW against 200 uW.
 
 The row stays unmet and is printed on the pending list.
+
+XG3's cascodes in triode at the signal peak
+-------------------------------------------
+
+With the HD3 stimulus (80 mV peak differential at the tuned fp) the dist bench found XG3's
+cascodes 27.5 mV in triode at ff_hot, while the operating-point figure of the first cut printed
+34.0 mV of margin. XG3 is wired across node BP, so each pair device's gate and its cascode's drain
+are one net, and the pair and the cascode share exactly the pair's Vgs at every instant. Its tail
+ran at 0.4 of a finger, so that Vgs was small, and the cascode line, set for the other cells'
+current density, left the cascode with the smaller share. We worked the review's fix through
+first: with a cascode line of XG3's own, the best split of the room at ff_hot still left both
+devices about 9 mV in triode (pair +9.6 mV and cascode -27.5 mV at opposite phases). A cascode
+between a gate and its own drain net buys nothing, so hq_ota_damp has none, and its pair keeps
+Vds = Vgs. That lowered Q by 9%, which the Q DAC took up (next entries).
+
+Q DAC out of ratio over the code range
+--------------------------------------
+
+The bias bench measured XG3's tail 21 to 41% above 0.5 (12 + qc)/19 of XGin's tail finger,
+largest at fc = 0 and qc = 0. Three causes added up: the Q DAC units ran at 1/8 of a tail
+finger's density with their drains 0.14 V above their diode's, the vtq diode was a 2.25 um device
+against XG3's 3 um tail with 0.11 V less Vds, and, once the DAC was rebuilt from PMOS units of
+the master line, 0.5 um fingers against the master's 4 um ones gave 25% more current from the
+narrow-width effect alone. The Q DAC is now 0.5 um PMOS fingers of the master line (every PMOS on
+that line uses the same finger) switched by NMOS switches at the low end, into a vtq diode of 19
+units of 0.75 x 8 um that match XG3's 4 units a side. The error is 4.1 to 4.4% over the four
+code pairs at the three corners (bias bench).
+
+Bias devices in triode at fc = 127
+----------------------------------
+
+At ss_cold with fc = 127 the DAC cascode XMcd was 48 mV and the cascode line's PMOS XMpk 46 mV in
+triode, because the master PMOS at gm/ID 9 needed 0.71 V of Vsg at 24 uA and 1.08 V. At ff_hot
+with fc = 127 and qc = 15 the Q DAC units were 33 to 36 mV in triode below a cascode whose gate
+sat at iref. The master line now runs at gm/ID 15 (64 fingers of 0.5 x 2 um), XMcd is twice as
+wide, and the new Q DAC has no NMOS units to starve. The least margin over hq_bias and both CM
+amplifiers is 6.9 mV (XMpk at ss_cold, fc = 127).
+
+Q code re-centred
+-----------------
+
+The rebuilt XG3 and Q DAC moved Q, and the first tries showed how much the node loss varies: at
+qc = 3 Q ran from 8.4 to 11.8 over the corners and crossings. XG3 was resized as 0.8 of a finger
+(pair 0.4 um, 125 um of rppd) and qc_typ moved to 7, the middle of the code, where Q runs from
+6.75 (slow, 85 C, 1.08 V) to 9.43 (fast, -20 C, 1.32 V) on the extracted core. A first sizing at
+half a finger with the diode of 13 units and qc = 10 put XG3's tail at 1.7 times the others'
+density, and it fell into triode at slow, 85 C, 1.08 V with 40 mV at the input.
+
+Stack at ff_hot and the 30 mV target
+------------------------------------
+
+Every node sits at one CM, so a cell's pair and cascode share the pair's Vgs plus the difference
+of its output and input CM. At ff_hot that is about 0.40 V against 0.16 V and 0.14 V of Vdsat, and
+the node swing of 40 mV a side takes the rest at the peak. We made three attempts at the 30 mV
+design target, each measured with the dist bench at ff_hot:
+
+- Cascodes twice as wide, for less Vdsat: 5.7 mV (from 4.8 mV), because the cascode's Vgs fell
+  with its Vdsat and the source node rose. Not kept.
+- Pair length 0.13 um for a higher Vth: 6.2 mV, with the cascodes gaining the room and the pair
+  not, and the window at ss_cold closing further (BP gain -1.84 dB). Not kept.
+- Sharing out the room cell by cell: XG4, whose input and output swing in phase, takes its
+  cascode gate from vcase, 1.2 uA x 15 kohm below vcasn; LP's CM reference vcml sits about 10 mV
+  above vcm, which gives XG1 (BP to LP) the room that XG2 (LP to BP) had to spare; and the pair's
+  share of the stack was moved by the cascode line's resistor. Kept: 4.9 mV at ff_hot on the
+  extracted core, where XG1's pair and cascode have 19 mV between them at the peak.
+
+30 mV for both devices of XG1 would need 60 mV of that room, so the target is out of reach with one
+CM for every node at these current densities. The row sat_margin stands on signoff/pending with
+its best figure. The binding row, no device in triode at the signal peak, is met at every corner.
+
+Dummies in the peak margin
+--------------------------
+
+The first whole run on the extracted core printed -142 mV of peak margin. The extraction keeps the
+pair's end dummies as devices with gate, drain and source on vss, and their Vds of 0 counted
+against their Vdsat. The dist and bias benches now leave out every device whose drain and source
+are one net and list each one.

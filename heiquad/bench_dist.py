@@ -1,14 +1,15 @@
 """dist bench: trim search on the fp code, then HD3 at fp and the two-tone selectivity."""
 
-from heiquad import bench_tune, sim, tones
+from heiquad import bench_tune, measure, sim, tones, wrdata
 
 TRAN = """.control
-save bpp bpn
+save bpp bpn {saved}
 tran 4n {stop} 0 4n
 let vbp = v(bpp) - v(bpn)
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt vbp
+{more}
 .endc"""
 
 
@@ -23,6 +24,18 @@ def tone_sources(tones_hz, peak_diff):
     return "\n".join(lines)
 
 
+def peak_margin_mv(path, devices):
+    """Least Vds - Vdsat of the signal-path devices over the settled cycles of the HD3 run."""
+    names = [f"{d[0]}[{q}]" for d in devices for q in ("vds", "vdss")]
+    data = wrdata.read_wrdata(path, names)
+    records = [(d[0], data[f"{d[0]}[vds]"], data[f"{d[0]}[vdss]"]) for d in devices]
+    name, margin, when = measure.peak_margin(data["time"], records, tones.SETTLE_S)
+    drain, gate, source = next(d[1:] for d in devices if d[0] == name)
+    print(f"* peak margin {1e3 * margin:.1f} mV in {name} (d {drain}, g {gate}, s {source}) "
+          f"at {1e6 * when:.3f} us")
+    return 1e3 * margin
+
+
 def main():
     folder = sim.signoff_dir()
     _, qc = sim.typical_codes()
@@ -32,14 +45,25 @@ def main():
 
     periods = 20
     stop = tones.SETTLE_S + periods / fp + 0.2e-6
-    deck = sim.filter_deck("Heiquad HD3 at fp, 80 mV peak", TRAN.format(stop=stop, name="hd3"),
+    # SATURATION AT THE SIGNAL PEAK
+    devices = []
+    for device in sim.mos_devices(bench_tune.SIGNAL_PATH):
+        if device[1] == device[3]:
+            print(f"* not judged: {device[0]} (dummy, drain and source on {device[1]})")
+        else:
+            devices.append(device)
+    vectors = " ".join(f"{d[0]}[vds] {d[0]}[vdss]" for d in devices)
+    deck = sim.filter_deck("Heiquad HD3 at fp, 80 mV peak",
+                           TRAN.format(stop=stop, name="hd3", saved=vectors,
+                                       more=f"wrdata hd3_sat.txt {vectors}"),
                            fc, qc, sources=tone_sources([fp], 0.08))
     sim.run(deck, folder, "hd3")
     print(f"hd3_dbc = {tones.hd3(folder / 'hd3.txt', fp, periods):.3f}")
+    print(f"peak_margin_mv = {peak_margin_mv(folder / 'hd3_sat.txt', devices):.2f}")
 
     deck = sim.filter_deck("Heiquad 2.0 and 3.0 MHz tones, 40 mV peak each",
                            TRAN.format(stop=tones.SETTLE_S + tones.WINDOW_PERIODS / tones.F_BASE
-                                       + 0.2e-6, name="tones"), fc, qc,
+                                       + 0.2e-6, name="tones", saved="", more=""), fc, qc,
                            sources=tone_sources([2.0e6, 3.0e6], 0.04))
     sim.run(deck, folder, "tones")
     print(f"sel_db = {tones.selectivity_db(folder / 'tones.txt'):.3f}")

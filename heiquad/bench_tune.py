@@ -47,32 +47,6 @@ print onoise_total
     return float(values[0]) * 1e6
 
 
-def sat_margin_mv(folder, fc, qc):
-    """Worst Vds - Vdsat over the signal path at the operating point, at rest and with 40 mV in."""
-    devices = sim.mos_paths(SIGNAL_PATH)
-    prints = "\n".join(f"print {d}[vds] {d}[vdss]" for d in devices)
-    records = []
-    for name, half in (("op_rest", 0.0), ("op_40mv", 0.02)):
-        sources = f"Vsp srcp vcm dc {half}\nVsn srcn vcm dc {-half}"
-        log = sim.run(sim.filter_deck("Heiquad operating point", f".control\nop\n{prints}\n.endc",
-                                      fc, qc, sources=sources), folder, name)
-        values = {}
-        for line in log.splitlines():
-            if line.startswith("@") and "=" in line:
-                key, value = line.split("=")
-                values[key.strip()] = float(value)
-        for d in devices:
-            try:
-                records.append((f"{name}:{d}", values[f"{d}[vds]"], values[f"{d}[vdss]"]))
-            except KeyError as error:
-                raise sim.SimError(f"{name} printed no {error}") from error
-    worst, margin = measure.sat_margin(records)
-    for kind in ("xmt", "xm1", "xm3", "xm5", "xm7"):
-        name, vds, vdsat = min((r for r in records if f".{kind}" in r[0]), key=lambda r: r[1] - r[2])
-        print(f"* saturation margin {1e3 * (vds - vdsat):6.1f} mV: {name}")
-    return margin * 1e3
-
-
 def main():
     folder = sim.signoff_dir()
     _, qc = sim.typical_codes()
@@ -81,7 +55,6 @@ def main():
     print(f"fc_code = {fc}")
     response_figures.print_figures(tuned)
     print(f"noise_uvrms = {noise_uvrms(folder, fc, qc):.2f}")
-    print(f"sat_margin_mv = {sat_margin_mv(folder, fc, qc):.2f}")
 
 
 if __name__ == "__main__":

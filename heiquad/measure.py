@@ -15,6 +15,7 @@ __all__ = [
     "loop_gain_middlebrook",
     "phase_margin",
     "sat_margin",
+    "peak_margin",
 ]
 
 # Half power: the "-3 dB" level of a second-order bandpass, 10*log10(2) dB below the peak.
@@ -420,26 +421,56 @@ def phase_margin(freq, T):
 # ------------------------------------------------------------------ saturation
 
 
+def _device_records(records, what):
+    """Rows (name, vds, vdsat) of records, each checked for its shape and name."""
+    if records is None:
+        raise MeasureError(f"{what}: records are missing (None)")
+    rows = list(records)
+    if not rows:
+        raise MeasureError(f"{what}: no devices")
+    for row in rows:
+        try:
+            name, vds, vdsat = row
+        except (TypeError, ValueError) as exc:
+            raise MeasureError(f"{what}: record {row!r} is not (name, vds, vdsat)") from exc
+        if not isinstance(name, str) or not name:
+            raise MeasureError(f"{what}: device name {name!r} is not a non-empty string")
+        yield name, vds, vdsat
+
+
 def sat_margin(records):
     """Smallest vds - vdsat over devices: (name, margin in V).
 
     records: iterable of (device name, vds, vdsat); for PMOS the caller passes
     magnitudes. A negative margin is a device out of saturation.
     """
-    if records is None:
-        raise MeasureError("sat_margin: records are missing (None)")
-    rows = list(records)
-    if not rows:
-        raise MeasureError("sat_margin: no devices")
     worst = None
-    for row in rows:
-        try:
-            name, vds, vdsat = row
-        except (TypeError, ValueError) as exc:
-            raise MeasureError(f"sat_margin: record {row!r} is not (name, vds, vdsat)") from exc
-        if not isinstance(name, str) or not name:
-            raise MeasureError(f"sat_margin: device name {name!r} is not a non-empty string")
+    for name, vds, vdsat in _device_records(records, "sat_margin"):
         margin = _number(vds, f"vds of {name}") - _number(vdsat, f"vdsat of {name}")
         if worst is None or margin < worst[1]:
             worst = (name, margin)
+    return worst
+
+
+def peak_margin(t, records, t_from):
+    """Smallest vds - vdsat over devices and over time from t_from on: (name, margin in V, time).
+
+    records: iterable of (device name, vds, vdsat), each a waveform on the time axis t; for
+    PMOS the caller passes magnitudes. A negative margin is a device in triode at that time.
+    """
+    t = _array(t, "t", min_len=2)
+    _increasing(t, "t")
+    t_from = _number(t_from, "t_from")
+    window = t >= t_from
+    if window.sum() < 2:
+        raise MeasureError(f"peak_margin: fewer than 2 time points from {t_from:.6g} s on (run ends {t[-1]:.6g} s)")
+    worst = None
+    for name, vds, vdsat in _device_records(records, "peak_margin"):
+        vds = _array(vds, f"vds of {name}", min_len=2)
+        vdsat = _array(vdsat, f"vdsat of {name}", min_len=2)
+        _same_length(t=t, vds=vds, vdsat=vdsat)
+        margin = (vds - vdsat)[window]
+        i = int(np.argmin(margin))
+        if worst is None or margin[i] < worst[1]:
+            worst = (name, float(margin[i]), float(t[window][i]))
     return worst

@@ -12,6 +12,7 @@ from heiquad.measure import MeasureError
 # CMLOOP CASES
 # the deck's foreach words, which name its files
 CMLOOP_CODES = ["0", "fc_typ", "127"]
+CMLOOP_QCODES = ["0", "qc_typ", "15"]
 CMLOOP_LOADS = ["0", "250f"]
 CMLOOP_LOOPS = ["bp", "lp"]
 
@@ -183,30 +184,30 @@ def _worst(ratios):
 def cmloop(folder):
     lines = []
     vectors = ["amp_side", "load_side"]
-    for code in CMLOOP_CODES:
-        for load in CMLOOP_LOADS:
-            for loop in CMLOOP_LOOPS:
-                stem = f"cmloop_{code}_{load}_{loop}"
-                volt = _read(folder, f"{stem}_v.txt", vectors, complex_names=vectors)
-                curr = _read(folder, f"{stem}_i.txt", vectors, complex_names=vectors)
-                freq = volt["frequency"]
-                if not np.array_equal(freq, curr["frequency"]):
-                    raise MeasureError(f"{stem}: the two injections were swept over other frequencies")
-                with np.errstate(divide="raise", invalid="raise"):
-                    try:
-                        tv = -volt["amp_side"] / volt["load_side"]
-                        ti = -curr["amp_side"] / curr["load_side"]
-                    except FloatingPointError as error:
-                        raise MeasureError(f"{stem}: a load-side value is 0 ({error})") from None
+    cases = [(c, q, l) for c in CMLOOP_CODES for q in CMLOOP_QCODES for l in CMLOOP_LOADS]
+    for code, qcode, load in cases:
+        for loop in CMLOOP_LOOPS:
+            stem = f"cmloop_{code}_{qcode}_{load}_{loop}"
+            volt = _read(folder, f"{stem}_v.txt", vectors, complex_names=vectors)
+            curr = _read(folder, f"{stem}_i.txt", vectors, complex_names=vectors)
+            freq = volt["frequency"]
+            if not np.array_equal(freq, curr["frequency"]):
+                raise MeasureError(f"{stem}: the two injections were swept over other frequencies")
+            with np.errstate(divide="raise", invalid="raise"):
                 try:
-                    loop_gain = measure.loop_gain_middlebrook(tv, ti)
-                    pm, ugf = measure.phase_margin(freq, loop_gain)
-                except MeasureError as error:
-                    raise MeasureError(f"{stem}: {error}") from None
-                lines.append(f"# fc {code}, cload {load}, {loop.upper()} loop: "
-                             f"|T| {abs(loop_gain[0]):.4g} at {freq[0]:.4g} Hz, "
-                             f"UGF {ugf / 1e6:.4g} MHz, PM {pm:.2f} deg")
-                lines.append(f"pm_{loop}_deg = {pm:.6g}")
+                    tv = -volt["amp_side"] / volt["load_side"]
+                    ti = -curr["amp_side"] / curr["load_side"]
+                except FloatingPointError as error:
+                    raise MeasureError(f"{stem}: a load-side value is 0 ({error})") from None
+            try:
+                loop_gain = measure.loop_gain_middlebrook(tv, ti)
+                pm, ugf = measure.phase_margin(freq, loop_gain)
+            except MeasureError as error:
+                raise MeasureError(f"{stem}: {error}") from None
+            lines.append(f"# fc {code}, qc {qcode}, cload {load}, {loop.upper()} loop: "
+                         f"|T| {abs(loop_gain[0]):.4g} at {freq[0]:.4g} Hz, "
+                         f"UGF {ugf / 1e6:.4g} MHz, PM {pm:.2f} deg")
+            lines.append(f"pm_{loop}_deg = {pm:.6g}")
     return lines
 
 

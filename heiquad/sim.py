@@ -63,6 +63,7 @@ def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None):
 .include {ROOT}/benches/codes.inc
 .param fc={fc} qc={qc} cload={cload}
 .include {ROOT}/benches/dut.inc
+Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd 0 heiquad
 {sources}
 {analysis}
 .end
@@ -90,35 +91,75 @@ def run(deck, folder, name="run"):
     return log
 
 
-def _subcircuits():
+def _subcircuits(paths):
+    """{name: [instance lines]} of every .subckt in the files, continuation lines joined."""
     cells = {}
-    for path in (ROOT / "spice").glob("*.spice"):
-        for match in re.finditer(r"^\.subckt (\S+)(.*?)^\.ends", path.read_text(), re.S | re.M):
-            cells[match.group(1)] = match.group(2)
+    for path in paths:
+        lines = []
+        for line in pathlib.Path(path).read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        name = None
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                name, cells[words[1]] = words[1], []
+            elif keyword == ".ends":
+                name = None
+            elif name:
+                cells[name].append(words)
     return cells
+
+
+def cell_netlists():
+    """Files that hold the leaf cells as simulated: signoff's netlist in a bench, else spice/."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        return [pathlib.Path(netlist)]
+    return sorted((ROOT / "spice").glob("hq_*.spice"))
+
+
+def mos_devices(instances, top="heiquad", prefix="xdut", netlists=None):
+    """(ngspice path, drain, gate, source) of every MOS inside the named instances of the top.
+
+    The cells are read from the netlist that is simulated, so an extracted cell, whose
+    devices Magic names on its own, gives its own paths.
+    """
+    cells = _subcircuits([ROOT / "spice" / f"{top}.spice"])
+    if top not in cells:
+        raise SimError(f"no subcircuit {top} in spice/")
+    leaves = _subcircuits(netlists or cell_netlists())
+    devices = []
+    for words in cells[top]:
+        if words[0] not in instances:
+            continue
+        cell = words[-1]
+        if cell not in leaves:
+            raise SimError(f"no subcircuit {cell} in {[str(p) for p in netlists or cell_netlists()]}")
+        found = 0
+        for inner in leaves[cell]:
+            model = next((w for w in inner[1:6] if w.lower().startswith("sg13_lv_")), None)
+            if not inner[0].lower().startswith("x") or not model:
+                continue
+            path = f"@n.{prefix}.{words[0].lower()}.{inner[0].lower()}.n{model.lower()}"
+            devices.append((path, inner[1], inner[2], inner[3]))
+            found += 1
+        if not found:
+            raise SimError(f"no MOS found in {words[0]} ({cell})")
+    absent = [i for i in instances if i not in {w[0] for w in cells[top]}]
+    if absent:
+        raise SimError(f"no instance {absent} in {top}")
+    return devices
 
 
 def mos_paths(instances, top="heiquad", prefix="xdut"):
     """ngspice device paths of every MOS inside the named instances of the top."""
-    cells = _subcircuits()
-    if top not in cells:
-        raise SimError(f"no subcircuit {top} in spice/")
-    paths = []
-    for line in cells[top].splitlines():
-        words = line.split()
-        if not words or words[0] not in instances:
-            continue
-        cell = words[-1]
-        for inner in cells.get(cell, "").splitlines():
-            parts = inner.split()
-            model = next((p for p in parts[1:] if p.startswith("sg13_lv_")), None)
-            if parts and parts[0].startswith("XM") and model:
-                paths.append(f"@n.{prefix}.{words[0].lower()}.{parts[0].lower()}.n{model}")
-    found = {p.split(".")[2] for p in paths}
-    absent = [i for i in instances if i.lower() not in found]
-    if absent:
-        raise SimError(f"no MOS found in {absent}")
-    return paths
+    return [device[0] for device in mos_devices(instances, top, prefix)]
 
 
 def signoff_dir():

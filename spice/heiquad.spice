@@ -3,19 +3,19 @@
 * LOSSY INTEGRATOR, NODE BP
 * XG4 takes 7/8 of XGin's current back, so both nodes peak at 0 dB instead of at Q
 XGin inp inn bpp bpn vtail vcasn vload vcmcb vdd vss hq_ota
-XG4 inp inn bpn bpp vtail vcasn vload vcmcb vdd vss hq_ota_eq
+XG4 inp inn bpn bpp vtail vcase vload vcmcb vdd vss hq_ota_eq
 XG2 lpp lpn bpn bpp vtail vcasn vload vcmcb vdd vss hq_ota
-XG3 bpp bpn bpn bpp vtq vcasn vload vcmcb vdd vss hq_ota_damp
+XG3 bpp bpn bpn bpp vtq vload vcmcb vdd vss hq_ota_damp
 XC2 bpp bpn vss hq_cint
 XCMB bpp bpn vcm vcmcb vtail vdd vss hq_cmfb_bp
 
 * LOSSLESS INTEGRATOR, NODE LP
 XG1 bpp bpn lpp lpn vtail vcasn vload vcmcl vdd vss hq_ota
 XC1 lpp lpn vss hq_cint
-XCML lpp lpn vcm vcmcl vtail vdd vss hq_cmfb_lp
+XCML lpp lpn vcml vcmcl vtail vdd vss hq_cmfb_lp
 
 * BIAS
-XB iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 qc0 qc1 qc2 qc3 vtail vtq vcasn vload vcm vdd vss hq_bias
+XB iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 qc0 qc1 qc2 qc3 vtail vtq vcasn vcase vload vcm vcml vdd vss hq_bias
 
 * WIRE LOADS
 * BP runs to four cells, LP to one
@@ -25,6 +25,8 @@ Xw3 lpp vss cparasitic c=8f
 Xw4 lpn vss cparasitic c=8f
 Xw5 vtail vss cparasitic c=60f
 Xw6 vcasn vss cparasitic c=60f
+Xw12 vcase vss cparasitic c=30f
+Xw13 vcml vss cparasitic c=10f
 Xw7 vload vss cparasitic c=60f
 Xw8 vcmcb vss cparasitic c=30f
 Xw9 vcmcl vss cparasitic c=10f

@@ -1,24 +1,23 @@
-.subckt hq_ota_damp inp inn outp outn vtail vcasn vload vcmc vdd vss
+.subckt hq_ota_damp inp inn outp outn vtail vload vcmc vdd vss
 
 * SPLIT TAILS
-* gm/ID 20 at 0.57 uA (tt, qc_typ), the Q DAC's share of a finger, on vtq. The same
-* 3 x 4 um finger as in hq_ota, so the Q DAC's mirror ratios hold
-XMtp sp vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMtn sn vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* four 0.75 x 8 um units a side, matched to the 19 units of the vtq diode in hq_bias. L = 8 um
+* because the diode's Vds (its Vgs) and this tail's Vds (sp) part with the Q code, and the
+* longer units keep the ratio within 5% over the code range
+XMtp sp vtail vss vss sg13_lv_nmos w=3u l=8u ng=4 as=0.795p ad=0.57p ps=6.62u pd=4.52u
+XMtn sn vtail vss vss sg13_lv_nmos w=3u l=8u ng=4 as=0.795p ad=0.57p ps=6.62u pd=4.52u
 
 * DEGENERATION
-* one finger of the 8-finger cell's resistor, so Gm3 follows Gm over the corners
-XR sp sn vss rppd w=0.5u l=100u
+* 0.8 of a finger of the 8-finger cell's resistor, so gm R/2 and Gm3 follow Gm over the corners
+XR sp sn vss rppd w=0.5u l=125u
 
 * INPUT PAIR
-* gm/ID 22 at the Q DAC's current, one finger of the pair that XGin, XG1 and XG2 use
-XM1 dp inp sp vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM2 dn inn sn vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* NMOS CASCODES
-* gm/ID 27, one finger of the cascode that XGin, XG1 and XG2 use
-XM3 outn vcasn dp vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4 outp vcasn dn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.8 of a pair finger of hq_ota, near its current density at qc_typ. No cascode: the cell is wired
+* across its own node, so each pair device's drain and gate are one net and a cascode could only
+* take Vds from the pair (27.5 mV in triode at the signal peak, ff_hot). Without it the pair keeps
+* Vds = Vgs.
+XM1 outn inp sp vss sg13_lv_nmos w=0.4u l=0.15u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM2 outp inn sn vss sg13_lv_nmos w=0.4u l=0.15u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * LOADS
 * fixed part at gm/ID 17, the same finger as in hq_ota. It carries more than this tail, and
@@ -32,8 +31,6 @@ XM8 outp vcmc vdd vdd sg13_lv_pmos w=1.8u l=2u ng=1 as=0.612p ad=0.612p ps=4.28u
 * WIRE LOADS
 Xw1 sp vss cparasitic c=3f
 Xw2 sn vss cparasitic c=3f
-Xw3 dp vss cparasitic c=2f
-Xw4 dn vss cparasitic c=2f
 Xw5 outp vss cparasitic c=5f
 Xw6 outn vss cparasitic c=5f
 .ends hq_ota_damp

@@ -75,9 +75,33 @@ def test_typical_codes_read_from_the_one_file():
 
 def test_mos_paths_of_the_signal_path():
     paths = sim.mos_paths(["XGin", "XG3"])
-    assert len(paths) == 20
+    assert len(paths) == 18  # 10 in hq_ota, 8 in hq_ota_damp
     assert "@n.xdut.xgin.xm1.nsg13_lv_nmos" in paths
     assert "@n.xdut.xg3.xm5.nsg13_lv_pmos" in paths
+
+
+def test_mos_devices_of_an_extracted_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        "* extracted\n"
+        ".subckt hq_ota inp inn outp outn vtail vcasn vload vcmc vdd vss\n"
+        "X0 outn vcasn dp vss sg13_lv_nmos w=16u l=0.5u\n"
+        "X1 dp inp\n+ sp vss sg13_lv_nmos w=4u l=0.15u\n"
+        "C0 outn vss 1f\n"
+        "X2 outn vload vdd vdd sg13_lv_pmos w=96u l=4u\n"
+        ".ends\n"
+        ".subckt hq_ota_eq inp inn outp outn vtail vcasn vload vcmc vdd vss\n"
+        "Xa outp vcasn dn vss sg13_lv_nmos w=14u l=0.5u\n"
+        ".ends\n")
+    devices = sim.mos_devices(["XGin", "XG4"], netlists=[netlist])
+    assert devices == [
+        ("@n.xdut.xgin.x0.nsg13_lv_nmos", "outn", "vcasn", "dp"),
+        ("@n.xdut.xgin.x1.nsg13_lv_nmos", "dp", "inp", "sp"),
+        ("@n.xdut.xgin.x2.nsg13_lv_pmos", "outn", "vload", "vdd"),
+        ("@n.xdut.xg4.xa.nsg13_lv_nmos", "outp", "vcasn", "dn"),
+    ]
+    with pytest.raises(sim.SimError):
+        sim.mos_devices(["XG1", "XG3"], netlists=[netlist])  # hq_ota_damp is not in the file
 
 
 def test_mos_paths_unknown_instance_fails():

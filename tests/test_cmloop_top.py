@@ -122,15 +122,16 @@ def test_command_line(tmp_path, capsys):
     assert cmloop_top.main(["--top", str(tmp_path / "none.spice"), "--out", str(tmp_path / "x.spice")]) == 1
 
 
-def test_cmloop_deck_copies_the_bench_conditions():
-    def statements(path):
-        lines = cmloop_top.logical_lines((ROOT / path).read_text())[1]
-        return [line for _, _, line in lines if line.strip() and not line.startswith("*")]
-
-    bench = statements("benches/dut.inc")
-    deck = statements("benches/cmloop.sp")
-    first = deck.index(bench[0])
-    for want, got in zip(bench, deck[first:]):
-        if want.startswith("Xdut "):
-            want = want.removesuffix(" heiquad") + " cbamp cbload clamp clload heiquad_cmbreak"
-        assert got == want
+def test_every_deck_shares_the_bench_conditions():
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    shared = [deck for deck in decks if ".include $ROOT/benches/dut.inc" in deck.read_text()]
+    assert {deck.name for deck in shared} >= {"cmloop.sp", "func.sp", "mc.sp", "power.sp", "response.sp",
+                                               "startup.sp", "tunerange.sp"}
+    for deck in shared:
+        lines = cmloop_top.logical_lines(deck.read_text())[1]
+        duts = [line.split() for _, _, line in lines if line.startswith("Xdut ")]
+        assert len(duts) == 1, deck.name
+        cell = "heiquad_cmbreak" if deck.name == "cmloop.sp" else "heiquad"
+        assert duts[0][-1] == cell, deck.name
+    assert not [line for line in (ROOT / "benches" / "dut.inc").read_text().splitlines()
+                if line.startswith("Xdut")]

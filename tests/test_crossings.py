@@ -18,8 +18,14 @@ def load_script():
 
 crossings = load_script()
 
-TUNE = """tune tt_bcs: fc_code=15, fp_mhz=2.0002, q=8.7904, gain_bp_db=0.7376, gain_lp_db=-0.7912, noise_uvrms=329.06, sat_margin_mv=42.18
+TUNE = """tune tt_bcs: fc_code=15, fp_mhz=2.0002, q=8.7904, gain_bp_db=0.7376, gain_lp_db=-0.7912, noise_uvrms=329.06
 Not a sign-off. Schematic of hq_ota and 6 more; runs in build/crossings/tt_bcs.tune/spec
+"""
+DIST = """dist tt_bcs: hd3_dbc=-57.018, peak_margin_mv=42.18, sel_db=17.349
+Not a sign-off. Configured netlists; runs in build/crossings/tt_bcs.dist/spec
+"""
+BIAS = """bias tt_bcs: bias_margin_mv=88.7, qdac_err_pct=3.9
+Not a sign-off. Configured netlists; runs in build/crossings/tt_bcs.bias/spec
 """
 CMLOOP = """cmloop tt_bcs: pm_bp_deg=61.619..70.334, pm_lp_deg=79.303..83.236
 Not a sign-off. Schematic of hq_ota and 6 more; runs in build/crossings/tt_bcs.cmloop/spec
@@ -29,7 +35,7 @@ LIMITS = {
     "q": (6.5, 9.5, False),
     "noise_uvrms": (None, 300.0, True),
     "pm_bp_deg": (55.0, None, False),
-    "sat_margin_mv": (30.0, None, False),
+    "peak_margin_mv": (30.0, None, False),
 }
 STARTED = datetime.datetime(2000, 1, 1, 12, 0, tzinfo=datetime.timezone.utc)
 TT_BCS = next(c for c in crossings.CROSSINGS if c.name == "tt_bcs")
@@ -54,7 +60,13 @@ def test_tune_figures_known_answer():
     figures, problems = crossings.read_output("tune", "tt_bcs", TUNE)
     assert problems == []
     assert figures == {"fc_code": 15, "fp_mhz": 2.0002, "q": 8.7904, "gain_bp_db": 0.7376,
-                       "gain_lp_db": -0.7912, "noise_uvrms": 329.06, "sat_margin_mv": 42.18}
+                       "gain_lp_db": -0.7912, "noise_uvrms": 329.06}
+
+
+def test_dist_figures_leave_out_what_is_not_recorded():
+    figures, problems = crossings.read_output("dist", "tt_bcs", DIST)
+    assert problems == []
+    assert figures == {"hd3_dbc": -57.018, "peak_margin_mv": 42.18}
 
 
 @pytest.mark.parametrize("printed", ["61.619..70.334", "70.334..61.619"])
@@ -80,18 +92,18 @@ def test_sigma_of_several_runs_is_a_problem():
 
 
 def test_exponent_and_negative_values():
-    text = TUNE.replace("sat_margin_mv=42.18", "sat_margin_mv=-3.3e+01")
-    figures, problems = crossings.read_output("tune", "tt_bcs", text)
+    text = DIST.replace("peak_margin_mv=42.18", "peak_margin_mv=-3.3e+01")
+    figures, problems = crossings.read_output("dist", "tt_bcs", text)
     assert problems == []
-    assert figures["sat_margin_mv"] == -33.0
+    assert figures["peak_margin_mv"] == -33.0
 
 
 def test_missing_figure_is_a_problem():
-    text = TUNE.replace(", sat_margin_mv=42.18", "")
+    text = TUNE.replace(", noise_uvrms=329.06", "")
     figures, problems = crossings.read_output("tune", "tt_bcs", text)
-    assert "sat_margin_mv" not in figures
+    assert "noise_uvrms" not in figures
     assert figures["fp_mhz"] == 2.0002
-    assert problems == ["sat_margin_mv was not printed"]
+    assert problems == ["noise_uvrms was not printed"]
 
 
 @pytest.mark.parametrize("value", ["none", "abc", "1.2.3", "", "61..", "nan"])
@@ -141,7 +153,19 @@ def test_general_limits_skip_rows_of_some_corners(order):
         {"name": "noise", "figure": "tune.noise_uvrms", "max": 300.0, "stretch": True},
         {"name": "hd3", "figure": "dist.hd3_dbc", "max": -35.0},
     ][::order]
-    assert crossings.general_limits(rows) == {"q": (6.5, 9.5, False), "noise_uvrms": (None, 300.0, True)}
+    assert crossings.general_limits(rows) == {"q": (6.5, 9.5, False), "noise_uvrms": (None, 300.0, True),
+                                              "hd3_dbc": (None, -35.0, False)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_general_limits_keep_the_tightest_of_two_rows(order):
+    rows = [
+        {"name": "peak_margin", "figure": "dist.peak_margin_mv", "min": 0.0},
+        {"name": "sat_margin", "figure": "dist.peak_margin_mv", "min": 30.0},
+        {"name": "q_wide", "figure": "tune.q", "min": 6.0, "max": 9.5},
+        {"name": "q_narrow", "figure": "tune.q", "min": 6.5, "max": 11.0, "stretch": True},
+    ][::order]
+    assert crossings.general_limits(rows) == {"peak_margin_mv": (30.0, None, False), "q": (6.5, 9.5, False)}
 
 
 def test_locked_rows_give_the_specified_limits():
@@ -161,30 +185,35 @@ def test_miss_at_both_edges(value, missed):
 
 # ---- TABLE ----
 
+def every_run(tune=TUNE, dist=DIST, bias=BIAS, cmloop=CMLOOP):
+    return [fake_run("tune", tune), fake_run("dist", dist), fake_run("bias", bias), fake_run("cmloop", cmloop)]
+
+
 def test_table_of_known_figures():
-    table = crossings.build_table([fake_run("tune", TUNE), fake_run("cmloop", CMLOOP)], LIMITS, STARTED)
+    table = crossings.build_table(every_run(), LIMITS, STARTED)
     row = table_row(table, "tt_bcs")
     assert row == ["tt_bcs", "tt, bcs, 1.2 V, 27 C", "2.0002", "8.7904", "0.7376", "-0.7912",
-                   "329.06 (miss, stretch)", "15", "42.18", "79.303", "61.619"]
+                   "329.06 (miss, stretch)", "15", "-57.018", "42.18", "88.7", "3.9", "79.303", "61.619"]
     assert "2000-01-01 12:00 UTC" in table
     assert "## Failures\n\nNone." in table
     assert "| tt_bcs | tune | 1.2 | 2.5 | `signoff sim` |" in table
 
 
 def test_table_marks_binding_misses():
-    tune = TUNE.replace("q=8.7904", "q=9.6").replace("sat_margin_mv=42.18", "sat_margin_mv=4.9")
+    tune = TUNE.replace("q=8.7904", "q=9.6")
+    dist = DIST.replace("peak_margin_mv=42.18", "peak_margin_mv=4.9")
     cmloop = CMLOOP.replace("pm_bp_deg=61.619..70.334", "pm_bp_deg=54.9..70.334")
-    table = crossings.build_table([fake_run("tune", tune), fake_run("cmloop", cmloop)], LIMITS, STARTED)
+    table = crossings.build_table(every_run(tune, dist, BIAS, cmloop), LIMITS, STARTED)
     row = table_row(table, "tt_bcs")
     assert row[3] == "9.6 (miss)"
-    assert row[8] == "4.9 (miss)"
-    assert row[10] == "54.9 (miss)"
+    assert row[9] == "4.9 (miss)"
+    assert row[13] == "54.9 (miss)"
     assert row[2] == "2.0002"
 
 
 def test_table_writes_failure_and_no_value():
     broken = fake_run("cmloop", "cmloop tt_bcs: ngspice: Error: no such vector; see run.log\n")
-    table = crossings.build_table([fake_run("tune", TUNE), broken], LIMITS, STARTED)
+    table = crossings.build_table(every_run()[:3] + [broken], LIMITS, STARTED)
     row = table_row(table, "tt_bcs")
     assert row[-2:] == ["failed", "failed"]
     assert "- tt_bcs cmloop: ngspice: Error: no such vector; see run.log" in table
@@ -199,7 +228,8 @@ def fake_bench(outputs):
 
 
 def test_all_figures_give_success(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "run_bench", fake_bench({"tune": TUNE, "cmloop": CMLOOP}))
+    monkeypatch.setattr(crossings, "run_bench",
+                        fake_bench({"tune": TUNE, "dist": DIST, "bias": BIAS, "cmloop": CMLOOP}))
     assert crossings.main(["--out", str(tmp_path)]) == 0
     table = (tmp_path / "table.md").read_text()
     for crossing in crossings.CROSSINGS:
@@ -208,7 +238,8 @@ def test_all_figures_give_success(tmp_path, monkeypatch):
 
 def test_missing_figure_gives_failure(tmp_path, monkeypatch):
     cmloop = CMLOOP.replace("pm_bp_deg=61.619..70.334, ", "")
-    monkeypatch.setattr(crossings, "run_bench", fake_bench({"tune": TUNE, "cmloop": cmloop}))
+    monkeypatch.setattr(crossings, "run_bench",
+                        fake_bench({"tune": TUNE, "dist": DIST, "bias": BIAS, "cmloop": cmloop}))
     assert crossings.main(["--out", str(tmp_path), "--only", "tt_wcs"]) == 1
     table = (tmp_path / "table.md").read_text()
     assert table_row(table, "tt_wcs")[-1] == "failed"

@@ -13,6 +13,7 @@ from heiquad.measure import (
     hd3_dbc,
     loop_gain_middlebrook,
     phase_margin,
+    peak_margin,
     sat_margin,
     tone_amplitude,
     tone_ratio_db,
@@ -315,6 +316,54 @@ def test_sat_margin_both_orders():
     for bad in ([], None, [("xm1", float("nan"), 0.1)], [("xm1", 0.3)], [(None, 0.3, 0.1)], [("xm1", "a", 0.1)]):
         with pytest.raises(MeasureError):
             sat_margin(bad)
+
+
+def test_peak_margin_finds_the_dip_after_the_window_start():
+    t = np.linspace(0, 10e-6, 2001)
+    # xm1 dips to 30 mV at every cosine peak (whole microseconds), xm2 sits at 10 mV before
+    # 4 us and 80 mV after, xm3 is a flat 50 mV
+    zero = np.zeros_like(t)
+    xm1 = ("xm1", 0.20 - 0.17 * np.cos(2 * np.pi * 1e6 * t), zero)
+    xm2 = ("xm2", np.where(t < 4e-6, 0.16, 0.23), np.full_like(t, 0.15))
+    xm3 = ("xm3", np.full_like(t, 0.25), np.full_like(t, 0.20))
+    recs = [xm1, xm2, xm3]
+    for order in (recs, recs[::-1], [xm2, xm3, xm1]):
+        name, margin, when = peak_margin(t, order, 5e-6)
+        assert name == "xm1"
+        assert margin == pytest.approx(0.03, abs=1e-9)
+        assert when == pytest.approx(5e-6, abs=1e-8)
+        name, margin, when = peak_margin(t, order, 0.0)
+        assert name == "xm2"
+        assert margin == pytest.approx(0.01, abs=1e-9)
+        assert when < 4e-6
+
+
+def test_peak_margin_sign_and_order():
+    t = np.linspace(0, 1e-6, 101)
+    a = ("xa", np.full_like(t, 0.30), np.full_like(t, 0.10))  # +200 mV
+    b = ("xb", np.full_like(t, 0.10), np.full_like(t, 0.14))  # -40 mV, in triode
+    for order in ([a, b], [b, a]):
+        name, margin, _ = peak_margin(t, order, 0.0)
+        assert name == "xb"
+        assert margin == pytest.approx(-0.04)
+
+
+def test_peak_margin_refuses_bad_input():
+    t = np.linspace(0, 1e-6, 11)
+    good = ("xm1", np.full_like(t, 0.3), np.full_like(t, 0.1))
+    bad_cases = [
+        (t, [], 0.0),
+        (t, None, 0.0),
+        (t, [good], 2e-6),  # window after the run
+        (t, [("xm1", np.full(5, 0.3), np.full(5, 0.1))], 0.0),  # wrong length
+        (t, [("xm1", np.full_like(t, np.nan), np.full_like(t, 0.1))], 0.0),
+        (t, [("xm1", np.full_like(t, 0.3))], 0.0),
+        (t[::-1], [good], 0.0),
+        (None, [good], 0.0),
+    ]
+    for args in bad_cases:
+        with pytest.raises(MeasureError):
+            peak_margin(*args)
 
 
 # ------------------------------------------------------------ loop gain

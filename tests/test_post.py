@@ -247,14 +247,14 @@ def crossing(f, loop):
 
 
 def write_cmloop(folder, cases, skip=None):
-    """cases: {(code, load, loop): (gain, pole, zs_pole)}; returns the expected PM of each."""
+    """cases: {(code, qcode, load, loop): (gain, pole, zs_pole)}; returns the expected PM of each."""
     f = np.logspace(3, 9, 301)
     expected = {}
     for key, model in cases.items():
-        code, load, loop = key
+        code, qcode, load, loop = key
         tv, ti, loop_gain = loop_model(f, *model)
         expected[key] = crossing(np.logspace(3, 9, 300001), loop_model(np.logspace(3, 9, 300001), *model)[2])
-        stem = f"cmloop_{code}_{load}_{loop}"
+        stem = f"cmloop_{code}_{qcode}_{load}_{loop}"
         files = {
             f"{stem}_v.txt": (-tv / (1 + tv), 1 / (1 + tv)),
             f"{stem}_i.txt": (-ti / (1 + ti), 1 / (1 + ti)),
@@ -268,10 +268,11 @@ def write_cmloop(folder, cases, skip=None):
 def cmloop_cases():
     cases, pole = {}, 2e4
     for code in post.CMLOOP_CODES:
-        for load in post.CMLOOP_LOADS:
-            for loop in post.CMLOOP_LOOPS:
-                cases[(code, load, loop)] = (300.0, pole, 3e6 if loop == "bp" else 1.5e7)
-                pole *= 1.25
+        for qcode in post.CMLOOP_QCODES:
+            for load in post.CMLOOP_LOADS:
+                for loop in post.CMLOOP_LOOPS:
+                    cases[(code, qcode, load, loop)] = (300.0, pole, 3e6 if loop == "bp" else 1.5e7)
+                    pole *= 1.08
     return cases
 
 
@@ -281,10 +282,11 @@ def test_cmloop_every_case_in_order(tmp_path, monkeypatch, capsys):
     assert code == 0
     found = figures(out)
     for loop in post.CMLOOP_LOOPS:
-        want = [expected[(c, l, loop)] for c in post.CMLOOP_CODES for l in post.CMLOOP_LOADS]
+        want = [expected[(c, q, l, loop)] for c in post.CMLOOP_CODES for q in post.CMLOOP_QCODES
+                for l in post.CMLOOP_LOADS]
         assert found[f"pm_{loop}_deg"] == pytest.approx(want, abs=0.3)
-    assert len(set(found["pm_bp_deg"] + found["pm_lp_deg"])) == 12
-    assert out.count("UGF") == 12
+    assert len(set(found["pm_bp_deg"] + found["pm_lp_deg"])) == 36
+    assert out.count("UGF") == 36
 
 
 def test_cmloop_uses_both_injections(tmp_path, monkeypatch, capsys):
@@ -292,7 +294,7 @@ def test_cmloop_uses_both_injections(tmp_path, monkeypatch, capsys):
     expected = write_cmloop(tmp_path, cases)
     code, out, _ = run_post("cmloop", tmp_path, monkeypatch, capsys)
     assert code == 0
-    key = ("0", "0", "bp")
+    key = ("0", "0", "0", "bp")
     f = np.logspace(3, 9, 300001)
     tv_only = crossing(f, loop_model(f, *cases[key])[0])
     assert abs(tv_only - expected[key]) > 10  # the loading that tv alone misses
@@ -300,20 +302,20 @@ def test_cmloop_uses_both_injections(tmp_path, monkeypatch, capsys):
 
 
 def test_cmloop_missing_file(tmp_path, monkeypatch, capsys):
-    write_cmloop(tmp_path, cmloop_cases(), skip="cmloop_127_250f_lp_i.txt")
-    failed(*run_post("cmloop", tmp_path, monkeypatch, capsys), "cmloop_127_250f_lp_i.txt")
+    write_cmloop(tmp_path, cmloop_cases(), skip="cmloop_127_15_250f_lp_i.txt")
+    failed(*run_post("cmloop", tmp_path, monkeypatch, capsys), "cmloop_127_15_250f_lp_i.txt")
 
 
 def test_cmloop_garbled_file(tmp_path, monkeypatch, capsys):
     write_cmloop(tmp_path, cmloop_cases())
-    path = tmp_path / "cmloop_fc_typ_0_bp_v.txt"
+    path = tmp_path / "cmloop_fc_typ_qc_typ_0_bp_v.txt"
     path.write_text(path.read_text().replace("amp_side", "amp"))
     failed(*run_post("cmloop", tmp_path, monkeypatch, capsys), "no column 'amp_side'")
 
 
 def test_cmloop_feedback_sign_left_in_fails(tmp_path, monkeypatch, capsys):
     write_cmloop(tmp_path, cmloop_cases())
-    for name in ("cmloop_0_0_lp_v.txt", "cmloop_0_0_lp_i.txt"):
+    for name in ("cmloop_0_15_0_lp_v.txt", "cmloop_0_15_0_lp_i.txt"):
         path = tmp_path / name
         lines = path.read_text().splitlines()
         rows = [lines[0]]

@@ -38,7 +38,9 @@ CROSSINGS = [
 ]
 
 FIGURES = {
-    "tune": ["fp_mhz", "q", "gain_bp_db", "gain_lp_db", "noise_uvrms", "fc_code", "sat_margin_mv"],
+    "tune": ["fp_mhz", "q", "gain_bp_db", "gain_lp_db", "noise_uvrms", "fc_code"],
+    "dist": ["hd3_dbc", "peak_margin_mv"],
+    "bias": ["bias_margin_mv", "qdac_err_pct"],
     "cmloop": ["pm_lp_deg", "pm_bp_deg"],
 }
 WORST = {"pm_lp_deg": min, "pm_bp_deg": min}  # every case is printed, and the table keeps the worst
@@ -115,14 +117,25 @@ def load_rows(config):
 
 
 def general_limits(rows):
-    """{figure: (min, max, stretch)} of the rows that hold at every corner and condition."""
+    """{figure: (min, max, stretch)} of the rows that hold at every corner and condition.
+
+    Where several rows judge one figure, the tightest bound on each side is kept, and the
+    figure counts as stretch only if every one of them is a stretch row.
+    """
     limits = {}
     for row in rows:
         if any(key in row for key in ("corners", "at", "samples")):
             continue
         bench, _, figure = row.get("figure", "").partition(".")
-        if figure in FIGURES.get(bench, []):
-            limits[figure] = (row.get("min"), row.get("max"), bool(row.get("stretch")))
+        if figure not in FIGURES.get(bench, []):
+            continue
+        low, high, stretch = row.get("min"), row.get("max"), bool(row.get("stretch"))
+        if figure in limits:
+            old_low, old_high, old_stretch = limits[figure]
+            low = old_low if low is None else low if old_low is None else max(low, old_low)
+            high = old_high if high is None else high if old_high is None else min(high, old_high)
+            stretch = stretch and old_stretch
+        limits[figure] = (low, high, stretch)
     return limits
 
 
@@ -220,7 +233,7 @@ def run_bench(crossing, bench, folder, timeout_s):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="tune and cmloop at the crossings of the specified ranges")
+    parser = argparse.ArgumentParser(description="tune, dist, bias and cmloop at the crossings of the specified ranges")
     parser.add_argument("--out", default="build/crossings", help="folder of the runs and table.md")
     parser.add_argument("--only", help="crossings to run, with commas between them")
     parser.add_argument("--jobs", type=int, default=3, help="runs side by side")

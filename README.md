@@ -8,14 +8,14 @@ section V) with signal-node swing equalization: XG4 takes 7/8 of the input curre
 bandpass and lowpass nodes both peak near 0 dB instead of at Q.
 
 ```
-                          XG3 (1, crossed: damping)
+                          XG3 (0.8, crossed: damping)
                             +-----+
                             v     |
  inp/inn --> XGin (8) ----> BP (bpp/bpn, XC2, XCMB) ----> XG1 (8) ----> LP (lpp/lpn, XC1, XCML)
         \--> XG4 (7, crossed) --^  ^                                          |
                                    +---------- XG2 (8, crossed) <--------------+
 
- hq_bias: iref, fc6..fc0, qc3..qc0 -> vtail, vtq, vcasn, vload, vcm (pin)
+ hq_bias: iref, fc6..fc0, qc3..qc0 -> vtail, vtq, vcasn, vcase, vload, vcm (pin), vcml
 ```
 
 The numbers are unit fingers of one transconductor cell at one current density. Every code pin
@@ -30,12 +30,12 @@ is a static level (0 or vdd). The CM reference vcm is a pin, for the driving sta
 | lpp, lpn | out | lowpass node, about 0 dB at fp |
 | vcm | out | CM reference for the driving stage |
 | iref | in | 10 uA reference current into the pin |
-| fc6..fc0 | in | fp code, master current (28 + fc)/64 of iref, static 0 or vdd |
-| qc3..qc0 | in | Q code, XG3's tail 0.5 (12 + qc)/19 of a finger, static 0 or vdd |
+| fc6..fc0 | in | fp code, master current (29 + fc)/64 of iref, static 0 or vdd |
+| qc3..qc0 | in | Q code, XG3's tail 0.5 (12 + qc)/19 of a tail finger, static 0 or vdd |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The typical codes are fc_typ = 32 (what the trim search finds at tt) and qc_typ = 3 (which centres
-Q over the three corners), in benches/codes.inc.
+The typical codes are fc_typ = 32 (what the trim search finds at tt) and qc_typ = 7 (the middle of
+the Q code, which centres Q over the corners and the crossings), in benches/codes.inc.
 
 ## Design notes
 
@@ -43,40 +43,75 @@ Q over the three corners), in benches/codes.inc.
   W/L = 3 and the cells have no vcasp pin. The Q code takes up the node loss at BP.
 - The input pair is 0.15 um long, the shortest that keeps the window open at ss_cold while the
   pair and its cascode still fit in one Vgs at ff_hot.
+- Every node sits at one CM, so a cell's pair and cascode share the pair's Vgs. At ff_hot that
+  leaves about 20 mV of room at the signal peak, which is shared out cell by cell. XG3 has no
+  cascode (its gate and its drain chain are one net), XG4 takes its cascode gate from its own
+  line vcase, 15 kohm below vcasn, and LP's CM reference vcml sits about 10 mV above vcm, which
+  gives XG1 the room that XG2 has to spare.
 - vcm is a pair finger's Vgs above a tail headroom of 0.243 of vdd. The headroom rises with the
   supply because the tails' gds closes a positive outer CM loop through XG1 and XG2.
+- The Q DAC is built from 0.5 um PMOS fingers of the master line and feeds a vtq diode of 19 units
+  matched to XG3's 4 units a side, so XG3's tail stays within 4.4% of its share over the code
+  range.
 - doc/failures.rst keeps the failures met on the way and doc/design_review.rst the review
   findings with the bench or row that covers each.
 
+## Layout
+
+layout/core.py draws the core with gdstk: hq_ota (one layout for XGin, XG1 and XG2), hq_ota_eq,
+hq_cmfb_lp, hq_cmfb_bp and hq_cint. hq_ota_damp, hq_bias and the top stay schematics with
+estimated wire loads. The figures below are from each cell's own `signoff run` (DRC clean, LVS
+matched, row met on the extraction at tt, ss_cold and ff_hot).
+
+| cell | size (um) | area (um2) | wiring (fF) | cell row, tt / ss_cold / ff_hot | matching |
+|---|---|---|---|---|---|
+| hq_ota | 98.4 x 36.1 | 3547 | 286 | Gm 49.7 / 51.1 / 48.3 uS | pair ABBA with end dummies, tails and loads interdigitated |
+| hq_ota_eq | 87.6 x 36.1 | 3159 | 252 | Gm 43.5 / 44.7 / 42.3 uS | the same pattern with 7 fingers |
+| hq_cmfb_lp | 48.9 x 25.3 | 1237 | 122 | CM gm 50.0 / 53.5 / 46.6 uS | pairs mirror-symmetric, tails ABBA |
+| hq_cmfb_bp | 49.8 x 43.2 | 2150 | 265 | CM gm 124 / 132 / 115 uS | pairs common-centroid, tails and diodes interdigitated |
+| hq_cint | 128.8 x 50.2 | 6466 | 83 | C 3.81 / 4.18 / 3.43 pF | floating halves antiparallel, symmetric about the axis |
+
+tools/rules.py measures two of the kit's rules on every drawn GDS (`make rules`): the largest
+distance from N+ outside a well to a substrate tie (LU.b, 20 um) and the least space beside each
+class of wide line. The layouts are in doc/layout_CELL.png.
+
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/heiquad.toml` on the committed design (SIGNOFF OPEN, with the model row
-open). The full per-corner values are in build/signoff/heiquad/spec/values.csv after a run.
+Every figure below is from one run of `signoff run signoff/heiquad.toml` on the committed design.
+Its two failing rows, the model row and the 30 mV design target, stand on signoff/pending, so the
+run ends in SIGNOFF OPEN, which is not a sign-off. The five drawn cells are simulated
+from their Magic extraction and hq_bias and hq_ota_damp from their schematics. signoff labels such
+a mixed netlist "schematic" in its table and values.csv. The full per-corner values are in
+build/signoff/heiquad/spec/values.csv after a run.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| fp, tuned (MHz) | 1.94 to 2.06 | 1.997 (fc 32) | 1.995 (fc 44) | 1.991 (fc 22) | met |
-| Q at qc_typ = 3, tuned | 6.5 to 9.5 | 8.53 | 7.24 | 8.78 | met |
-| BP gain at fp (dB) | 0 +-2 | +0.44 | -0.98 | +0.69 | met |
-| LP gain at fp (dB) | 0 +-2 | +0.53 | -0.89 | +0.79 | met |
-| HD3, 80 mV peak at fp (dBc) | -35 or less | -57.0 | -61.2 | -55.9 | met |
-| CM phase margin, LP (deg, 6 cases) | 55 or more | 73.9 and up | 77.1 and up | 71.7 and up | met |
-| CM phase margin, BP (deg, 6 cases) | 55 or more | 69.9 and up | 74.7 and up | 67.2 and up | met |
-| power at typical codes (uW) | 200 or less | 157.5 | | | met |
-| 2.0 over 3.0 MHz, typical codes (dB) | 13 or more | 17.3 | | | met |
-| 2.0 over 3.0 MHz, tuned (dB) | 13 or more | 17.3 | 15.9 | 17.6 | met |
-| kick decay, typical codes | 0.1 or less | 0.0020 | 0.0016 | 0.0013 | met |
-| start-up settling (us) | 20 or less | 3.4 | 4.7 | 3.2 | met |
-| mismatch, 30 samples at ss_cold | Q 6 to 11, fp sigma 3% or less, decay 0.1 or less | | Q 7.22 to 8.04, sigma 0.92%, decay 0.0022 or less | | met |
-| mismatch, node gains (project rows) | 0 +-2 dB | | BP -1.30 to +0.26, LP -1.20 to +0.41 | | met |
-| saturation margin (project row, mV) | 30 or more | 81.2 | 97.8 | 34.0 | met |
-| output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 348 | 297 | 385 | missed |
-| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.371 and 2.822 | | | met |
+| fp, tuned (MHz) | 1.94 to 2.06 | 2.001 (fc 32) | 1.995 (fc 44) | 1.999 (fc 22) | met |
+| Q at qc_typ = 7, tuned | 6.5 to 9.5 | 8.27 | 7.08 | 8.47 | met |
+| BP gain at fp (dB) | 0 +-2 | +0.26 | -1.09 | +0.51 | met |
+| LP gain at fp (dB) | 0 +-2 | +0.38 | -0.98 | +0.64 | met |
+| HD3, 80 mV peak at fp (dBc) | -35 or less | -57.6 | -62.0 | -56.2 | met |
+| CM phase margin, LP (deg, 18 cases) | 55 or more | 70.3 and up over the three corners | | | met |
+| CM phase margin, BP (deg, 18 cases) | 55 or more | 66.0 and up over the three corners | | | met |
+| power at typical codes (uW) | 200 or less | 161.8 | | | met |
+| 2.0 over 3.0 MHz, typical codes (dB) | 13 or more | 17.1 | | | met |
+| 2.0 over 3.0 MHz, tuned (dB) | 13 or more | 17.1 | 15.7 | 17.3 | met |
+| kick decay, typical codes | 0.1 or less | 0.0017 | 0.0014 | 0.0010 | met |
+| start-up settling (us) | 20 or less | 3.4 | 4.7 | 3.1 | met |
+| mismatch, 30 samples at ss_cold | Q 6 to 11, fp sigma 3% or less, decay 0.1 or less | | Q 7.14 to 8.15, sigma 1.03%, decay 0.0027 or less | | met |
+| mismatch, node gains (project rows) | 0 +-2 dB | | BP -1.38 to +0.37, LP -1.30 to +0.47 | | met |
+| peak margin at the HD3 peak (project row, mV) | 0 or more | 49.1 | 75.2 | 4.9 | met |
+| peak margin, design target (project row, mV) | 30 or more | 49.1 | 75.2 | 4.9 | missed |
+| bias cells' margin, fc 0 and 127, qc 0 and 15 (mV) | 0 or more | 90.2 | 6.6 | 35.5 | met |
+| Q DAC error (project row, %) | 5 or less | 4.09 | 4.34 | 4.05 | met |
+| output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 342 | 293 | 377 | missed |
+| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.390 and 2.804 | | | met |
 | model fp against transistors | 3% or less | | | | not built |
 
-Slow, 85 C, 1.08 V is run as a governing case (project rows): fp 2.000 MHz at fc 70, Q 7.11 and
-27.6 mV of saturation margin. The crossings outside CI are recorded in doc/crossings.rst.
+Slow, 85 C, 1.08 V and fast, -20 C, 1.32 V are run as governing cases (project rows): fp 2.003
+MHz at fc 70, Q 6.75 and 23.6 mV of peak margin at the first, Q 9.43 at the second. The peak
+margin is the least Vds - Vdsat of every signal-path device over the settled cycles of the HD3
+run. The crossings outside CI are recorded in doc/crossings.rst.
 
 Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
 
@@ -86,7 +121,13 @@ The typical-corner response, written to doc/response_tt.png (BP and LP, schemati
 
     make response
 
-The tests (pytest on the measurement code, then `signoff run` on every configuration in signoff/):
+The layout (GDS in build/gds) and our rule measurement on it:
+
+    make layout
+    make rules
+
+The tests (pytest on the measurement code, the rule measurement, then `signoff run` on every
+configuration in signoff/):
 
     make check
 
@@ -104,9 +145,10 @@ that every failure is on the pending list, which is not a sign-off.
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top heiquad |
+| layout/ | the gdstk script of the drawn core |
 | benches/ | ngspice decks, the bench environment (dut.inc) and the typical codes (codes.inc) |
 | heiquad/ | measurement, trim search and command benches (Python) |
-| tools/ | gm/ID tables, the split top for cmloop, plots, crossings |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | gm/ID tables, the split top for cmloop, plots, crossings, rule measurement |
+| signoff/ | the filter's configuration, one analog configuration a drawn cell, the locked limits and the pending list |
 | tests/ | pytest, test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | design failures, the design review table, plots |
