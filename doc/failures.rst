@@ -209,3 +209,17 @@ The first whole run on the extracted core printed -142 mV of peak margin. The ex
 pair's end dummies as devices with gate, drain and source on vss, and their Vds of 0 counted
 against their Vdsat. The dist and bias benches now leave out every device whose drain and source
 are one net and list each one.
+
+What moved with the extraction
+------------------------------
+
+The drawn cells' wiring is heavier than the schematics' estimated wire loads (vcmc of the BP
+amplifier 106 fF against 25 fF, each transconductor output about 29 fF against 5 fF). Against the
+schematic runs of the same design (``signoff sim ... --schematic``), the extracted core needs two
+more fp codes at every corner (30, 41 and 20 became 32, 44 and 22 at tt, ss_cold and ff_hot), Q
+rose by 1 to 2% (9.27 to 9.43 at fast, -20 C, 1.32 V), the peak margin at ff_hot fell from 6.3 to
+4.9 mV, and the least CM phase margin at ff_hot fell from 66.2 to 66.0 deg (BP) and from 71.8 to
+70.3 deg (LP). Every binding row still holds. The stretch row for the top of the tuning range
+did not: fc = 127 gave 2.799 MHz at tt against 2.8 MHz. The fixed part of the fp DAC went from 28
+to 29 units, which lifts the top code to 2.804 MHz and leaves fc = 0 at 1.390 MHz (1.4 MHz or
+less), and fc_typ moved from 33 to 32.

@@ -159,7 +159,7 @@ def table_cell(run, name, limits):
 def build_table(runs, limits, started):
     names = [name for bench in FIGURES for name in FIGURES[bench]]
     lines = ["# Heiquad crossings", "",
-             f"Schematic runs of {started:%Y-%m-%d %H:%M} UTC, outside CI.", "",
+             f"Runs of {started:%Y-%m-%d %H:%M} UTC, outside CI.", "",
              "| crossing | conditions | " + " | ".join(names) + " |",
              "|---" * (len(names) + 2) + "|"]
     crossings = list(dict.fromkeys(run.crossing for run in runs))
