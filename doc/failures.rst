@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while bringing up the first-cut transistor filter, with its cause and
-the fix. Figures come from ``signoff sim signoff/heiquad.toml tune`` (or the bench named) on the
-schematic, at the state of the design when the failure was seen. The final figures are in the
+Each entry is a failure met while bringing up the transistor filter and its drawn core, with its
+cause and the fix. Figures come from ``signoff sim signoff/heiquad.toml tune`` (or the bench
+named) at the state of the design when the failure was seen, on the schematic up to the entry on
+XG3's cascodes and on the extracted core where an entry says so. The final figures are in the
 README.
 
 Pair length and the PMOS cascodes
@@ -157,8 +158,8 @@ against XG3's 3 um tail with 0.11 V less Vds, and, once the DAC was rebuilt from
 the master line, 0.5 um fingers against the master's 4 um ones gave 25% more current from the
 narrow-width effect alone. The Q DAC is now 0.5 um PMOS fingers of the master line (every PMOS on
 that line uses the same finger) switched by NMOS switches at the low end, into a vtq diode of 19
-units of 0.75 x 8 um that match XG3's 4 units a side. The error is 4.1 to 4.4% over the four
-code pairs at the three corners (bias bench).
+units of 0.75 x 8 um that match XG3's 4 units a side. The error is 4.05 to 4.34% at its worst
+code pair at each of the three corners (bias bench in the whole signoff run, extracted core).
 
 Bias devices in triode at fc = 127
 ----------------------------------
@@ -168,7 +169,7 @@ triode, because the master PMOS at gm/ID 9 needed 0.71 V of Vsg at 24 uA and 1.0
 with fc = 127 and qc = 15 the Q DAC units were 33 to 36 mV in triode below a cascode whose gate
 sat at iref. The master line now runs at gm/ID 15 (64 fingers of 0.5 x 2 um), XMcd is twice as
 wide, and the new Q DAC has no NMOS units to starve. The least margin over hq_bias and both CM
-amplifiers is 6.9 mV (XMpk at ss_cold, fc = 127).
+amplifiers is 6.6 mV (XMpk at ss_cold, fc = 127, whole signoff run on the extracted core).
 
 Q code re-centred
 -----------------

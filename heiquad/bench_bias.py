@@ -10,7 +10,7 @@ CODES = [(0, 0), (0, 15), (127, 0), (127, 15)]
 SWITCH_GATES = {"vdd", *(f"fc{i}" for i in range(7)), *(f"qc{i}" for i in range(4))}
 
 # Q DAC
-# XG3 has one tail finger a side; XGin has eight, and its tail gate is the vtail port
+# XGin has eight tail fingers a side on its vtail port; XG3's share is its whole tail a side
 OTA_FINGERS = 8
 
 
