@@ -157,11 +157,6 @@ def mos_devices(instances, top="heiquad", prefix="xdut", netlists=None):
     return devices
 
 
-def mos_paths(instances, top="heiquad", prefix="xdut"):
-    """ngspice device paths of every MOS inside the named instances of the top."""
-    return [device[0] for device in mos_devices(instances, top, prefix)]
-
-
 def signoff_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

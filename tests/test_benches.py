@@ -73,8 +73,8 @@ def test_typical_codes_read_from_the_one_file():
     assert 0 <= fc <= 127 and 0 <= qc <= 15
 
 
-def test_mos_paths_of_the_signal_path():
-    paths = sim.mos_paths(["XGin", "XG3"])
+def test_mos_devices_of_the_signal_path():
+    paths = [device[0] for device in sim.mos_devices(["XGin", "XG3"])]
     assert len(paths) == 18  # 10 in hq_ota, 8 in hq_ota_damp
     assert "@n.xdut.xgin.xm1.nsg13_lv_nmos" in paths
     assert "@n.xdut.xg3.xm5.nsg13_lv_pmos" in paths
@@ -104,9 +104,9 @@ def test_mos_devices_of_an_extracted_cell(tmp_path):
         sim.mos_devices(["XG1", "XG3"], netlists=[netlist])  # hq_ota_damp is not in the file
 
 
-def test_mos_paths_unknown_instance_fails():
+def test_mos_devices_unknown_instance_fails():
     with pytest.raises(sim.SimError):
-        sim.mos_paths(["XG9"])
+        sim.mos_devices(["XG9"])
 
 
 def test_filter_deck_needs_signoff(monkeypatch):
