@@ -187,9 +187,10 @@ Stack at ff_hot and the 30 mV target
 Every node sits at one CM, so a cell's pair and cascode share the pair's Vgs plus the difference
 of its output and input CM. At ff_hot that is about 0.40 V against 0.16 V and 0.14 V of Vdsat, and
 the node swing of 40 mV a side takes the rest at the peak. We made three attempts at the 30 mV
-design target, each measured with the dist bench at ff_hot:
+design target, each measured with the dist bench at ff_hot (the first two on the schematic of the
+design with XG3 already without cascode, which gave 4.8 mV):
 
-- Cascodes twice as wide, for less Vdsat: 5.7 mV (from 4.8 mV), because the cascode's Vgs fell
+- Cascodes twice as wide, for less Vdsat: 5.7 mV, because the cascode's Vgs fell
   with its Vdsat and the source node rose. Not kept.
 - Pair length 0.13 um for a higher Vth: 6.2 mV, with the cascodes gaining the room and the pair
   not, and the window at ss_cold closing further (BP gain -1.84 dB). Not kept.
