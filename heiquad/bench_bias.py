@@ -16,8 +16,8 @@ OTA_FINGERS = 8
 
 def exception(device):
     """Why a device is left out of the margin (a dummy, a switch or a diode), or None."""
-    _, drain, gate, source = device
-    if drain == source:
+    _, drain, gate, _ = device
+    if sim.is_dummy(device):
         return "dummy, drain and source on one net"
     if gate in SWITCH_GATES:
         return f"switch, gate {gate}"

@@ -48,7 +48,7 @@ def main():
     # SATURATION AT THE SIGNAL PEAK
     devices = []
     for device in sim.mos_devices(bench_tune.SIGNAL_PATH):
-        if device[1] == device[3]:
+        if sim.is_dummy(device):
             print(f"* not judged: {device[0]} (dummy, drain and source on {device[1]})")
         else:
             devices.append(device)

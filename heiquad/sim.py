@@ -157,6 +157,11 @@ def mos_devices(instances, top="heiquad", prefix="xdut", netlists=None):
     return devices
 
 
+def is_dummy(device):
+    """A device of mos_devices whose drain and source are one net: a dummy, carrying no current."""
+    return device[1] == device[3]
+
+
 def signoff_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

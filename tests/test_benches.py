@@ -104,6 +104,13 @@ def test_mos_devices_of_an_extracted_cell(tmp_path):
         sim.mos_devices(["XG1", "XG3"], netlists=[netlist])  # hq_ota_damp is not in the file
 
 
+def test_is_dummy():
+    assert sim.is_dummy(("@n.x0", "vss", "vss", "vss"))
+    assert sim.is_dummy(("@n.x1", "vss", "inp", "vss"))
+    assert not sim.is_dummy(("@n.x2", "dp", "inp", "sp"))
+    assert not sim.is_dummy(("@n.x3", "sp", "inp", "dp"))  # drain and source swapped by the extraction
+
+
 def test_mos_devices_unknown_instance_fails():
     with pytest.raises(sim.SimError):
         sim.mos_devices(["XG9"])
