@@ -6,9 +6,16 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all tables layout rules check test signoff sim response crossings clean
+.PHONY: all tables layout model rules check test signoff sim plots crossings records clean
 
-all: tables layout build/cmloop/heiquad_cmbreak.spice
+all: tables layout build/cmloop/heiquad_cmbreak.spice model
+
+# the transconductor's Verilog-A model, loaded by the model benches through [spice] osdi
+model: build/va/hq_gm.osdi
+
+build/va/hq_gm.osdi: model/hq_gm.va
+	mkdir -p build/va
+	openvaf $< -o $@
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the corners that size the cells
 tables: build/gmid/tt.csv
@@ -42,14 +49,17 @@ signoff:
 sim: all
 	signoff sim signoff/heiquad.toml $(BENCH) --corner $(CORNER)
 
-# the typical-corner response as a small PNG (doc/response_tt.png)
-response: all
-	signoff sim signoff/heiquad.toml response --corner tt
-	$(PYTHON) tools/plot_response.py build/signoff/heiquad.sim.response/spec/response/tt/response.txt doc/response_tt.png
+# the datasheet's curves, from the last signoff run of heiquad and the long records
+plots:
+	$(PYTHON) tools/plot_datasheet.py --run build/signoff/heiquad --records doc/records --out doc
 
 # the crossings of the specified ranges, outside CI (tune and cmloop, results recorded)
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# long records from the model, outside CI: tuning maps, distortion sweeps, noise shares (doc/records)
+records: all
+	$(PYTHON) tools/records.py maps sweeps noise
 
 clean:
 	rm -rf build

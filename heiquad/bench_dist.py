@@ -13,14 +13,18 @@ wrdata {name}.txt vbp
 .endc"""
 
 
-def tone_sources(tones_hz, peak_diff):
-    """Differential sine sources, one series source a tone on each side, returned to vcm."""
+def tone_sources(tones_hz, peak_diff, tag=""):
+    """Differential sine sources, one series source a tone on each side, returned to vcm.
+
+    tag is appended to every name and node, for a deck that holds several filters.
+    """
     half = peak_diff / 2
     lines = []
     for side, phase, top in (("p", 0, "srcp"), ("n", 180, "srcn")):
         nodes = [top] + [f"t{side}{i}" for i in range(1, len(tones_hz))] + ["vcm"]
+        nodes = [f"{node}{tag}" for node in nodes]
         for i, f in enumerate(tones_hz):
-            lines.append(f"Vs{side}{i} {nodes[i]} {nodes[i + 1]} sin(0 {half} {f} 0 0 {phase})")
+            lines.append(f"Vs{side}{i}{tag} {nodes[i]} {nodes[i + 1]} sin(0 {half} {f} 0 0 {phase})")
     return "\n".join(lines)
 
 

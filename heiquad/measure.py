@@ -11,6 +11,7 @@ __all__ = [
     "hd3_dbc",
     "tone_ratio_db",
     "decay_ratio",
+    "window_mean",
     "worst_decay",
     "loop_gain_middlebrook",
     "phase_margin",
@@ -307,6 +308,18 @@ def _window_rms(t, v, t0, t1, label):
     w /= w.sum()
     mean = float(np.dot(w, y))
     return math.sqrt(float(np.dot(w, (y - mean) ** 2)))
+
+
+def window_mean(t, v, t0, t1):
+    """Time-weighted mean of v over [t0, t1] (a DC offset, with any ripple averaged out)."""
+    t, v = _time_series(t, v)
+    t0, t1 = _number(t0, "t0"), _number(t1, "t1")
+    if not t1 > t0:
+        raise MeasureError(f"window [{t0:.9g}, {t1:.9g}] s is empty")
+    y = _uniform_window(t, v, t0, t1, 2000, endpoint=True)
+    w = np.ones(len(y))
+    w[0] = w[-1] = 0.5
+    return float(np.dot(w, y) / w.sum())
 
 
 def decay_ratio(t, v, t_kick, early=(0.5e-6, 2.5e-6), late=(9e-6, 11e-6)):

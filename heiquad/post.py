@@ -21,6 +21,7 @@ KICK_THRESHOLD = 1e-3  # differential source above this marks a kick (V)
 KICK_COUNT = 2
 TIME_TOLERANCE = 1e-9  # rounding of the simulator's time points (s)
 SETTLE_BEFORE_KICK = 12e-6
+OFFSET_WINDOW = (8e-6, 11.5e-6)  # settled, before the first kick
 EARLY = (0.5e-6, 2.5e-6)
 LATE = (9e-6, 11e-6)
 
@@ -171,6 +172,12 @@ def mc(folder):
     (kick, name), worst = _worst(ratios)
     lines.append(f"# worst: {name} after the kick at {kick * 1e6:.3f} us")
     lines.append(f"decay = {worst:.6g}")
+
+    # DC OUTPUT OFFSETS
+    signals = node_signals(data)
+    for node in ("bp", "lp"):
+        offset = measure.window_mean(t, signals[f"{node}_diff"], *OFFSET_WINDOW)
+        lines.append(f"offset_{node}_mv = {1e3 * offset:.4f}")
     return lines
 
 

@@ -1,6 +1,6 @@
-"""Figures of the response bench at the typical codes, with no trim search."""
+"""BP and LP responses that an .ac run writes with wrdata, and their printed figures."""
 
-from heiquad import measure, sim, wrdata
+from heiquad import wrdata
 
 
 def read(path):
@@ -14,10 +14,3 @@ def print_figures(figures):
     print(f"gain_bp_db = {figures['gain_bp_db']:.4f}")
     print(f"gain_lp_db = {figures['gain_lp_db']:.4f}")
 
-
-def main():
-    print_figures(measure.bandpass_figures(*read(sim.signoff_dir() / "response.txt")))
-
-
-if __name__ == "__main__":
-    sim.bench_main("response", main)

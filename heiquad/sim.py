@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+MODEL_OSDI = ROOT / "build" / "va" / "hq_gm.osdi"
 
 # corners outside signoff: name -> (mos, res and cap, vdd, temp)
 CORNERS = {
@@ -47,8 +48,11 @@ def typical_codes():
     return int(found["fc_typ"]), int(found["qc_typ"])
 
 
-def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None):
-    """A deck of the whole filter under the bench conditions, run inside signoff's command bench."""
+def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None, top=None):
+    """A deck of the whole filter under the bench conditions, run inside signoff's command bench.
+
+    top is the file of the top subcircuit, spice/heiquad.spice unless a bench gives its own variant.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -59,7 +63,7 @@ def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None):
     return f"""{title}
 .include {header}
 .include {netlist}
-.include {ROOT}/spice/heiquad.spice
+.include {top or ROOT / "spice" / "heiquad.spice"}
 .include {ROOT}/benches/codes.inc
 .param fc={fc} qc={qc} cload={cload}
 .include {ROOT}/benches/dut.inc
@@ -70,11 +74,20 @@ Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc
 """
 
 
-def run(deck, folder, name="run"):
-    """Run a deck in batch mode with the kit's OSDI models; fail on any ngspice error."""
+def run(deck, folder, name="run", model=False):
+    """Run a deck in batch mode with the kit's OSDI models; fail on any ngspice error.
+
+    With model=True the deck also loads the filter's Verilog-A model, and a singular matrix
+    fails the run: a model node without a DC path is solved from an arbitrary point.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    init = "\n".join(f"osdi '{KIT / 'osdi' / lib}'" for lib in OSDI)
+    libraries = [KIT / "osdi" / lib for lib in OSDI]
+    if model:
+        if not MODEL_OSDI.is_file():
+            raise SimError(f"{MODEL_OSDI} is missing: run make first")
+        libraries.append(MODEL_OSDI)
+    init = "\n".join(f"osdi '{lib}'" for lib in libraries)
     (folder / ".spiceinit").write_text("set num_threads=1\n" + init + "\n")
     (folder / f"{name}.sp").write_text(deck)
     try:
@@ -84,8 +97,10 @@ def run(deck, folder, name="run"):
         raise SimError(f"ngspice timed out on {folder / name}.sp") from error
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^Error|[Ee]rror:|interrupted|aborted|too small|[Tt]ransient op failed|measure .* failed", line)]
+    fatal = r"^Error|[Ee]rror:|interrupted|aborted|too small|[Tt]ransient op failed|measure .* failed|unrecognized parameter"
+    if model:
+        fatal += r"|[Ss]ingular"
+    bad = [line for line in log.splitlines() if re.search(fatal, line)]
     if result.returncode != 0 or bad:
         raise SimError(f"ngspice failed on {folder / name}.sp: {bad[:3]}")
     return log
@@ -163,10 +178,21 @@ def is_dummy(device):
 
 
 def signoff_dir():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SimError("SIGNOFF_DIR is not set (run through signoff)")
-    return pathlib.Path(folder)
+    return pathlib.Path(env_value("SIGNOFF_DIR"))
+
+
+def env_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimError(f"{name} is not set (run through signoff)")
+    return value
+
+
+def env_path(name):
+    path = pathlib.Path(env_value(name))
+    if not path.is_file():
+        raise SimError(f"{name} names {path}, which is not a file")
+    return path
 
 
 def bench_main(name, body):

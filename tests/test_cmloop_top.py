@@ -125,7 +125,7 @@ def test_command_line(tmp_path, capsys):
 def test_every_deck_shares_the_bench_conditions():
     decks = sorted((ROOT / "benches").glob("*.sp"))
     shared = [deck for deck in decks if ".include $ROOT/benches/dut.inc" in deck.read_text()]
-    assert {deck.name for deck in shared} >= {"cmloop.sp", "func.sp", "mc.sp", "power.sp", "response.sp",
+    assert {deck.name for deck in shared} >= {"cmloop.sp", "func.sp", "mc.sp", "power.sp",
                                                "startup.sp", "tunerange.sp"}
     for deck in shared:
         lines = cmloop_top.logical_lines(deck.read_text())[1]

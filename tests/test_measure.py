@@ -17,6 +17,7 @@ from heiquad.measure import (
     sat_margin,
     tone_amplitude,
     tone_ratio_db,
+    window_mean,
     worst_decay,
 )
 
@@ -459,3 +460,33 @@ def test_phase_margin_undecidable():
     T_nan[7] = np.nan
     with pytest.raises(MeasureError):
         phase_margin(f, T_nan)
+
+
+# ---------------------------------------------------------------- window mean
+
+def test_window_mean_is_the_offset_under_a_tone():
+    t = np.linspace(0.0, 10e-6, 20001)
+    v = 3e-3 + 0.05 * np.sin(2 * np.pi * 2e6 * t)
+    assert window_mean(t, v, 2e-6, 9e-6) == pytest.approx(3e-3, abs=1e-6)
+    assert window_mean(t, -v, 2e-6, 9e-6) == pytest.approx(-3e-3, abs=1e-6)
+
+
+def test_window_mean_weights_time_not_samples():
+    t = np.concatenate([np.linspace(0.0, 1e-6, 1001), [2e-6]])
+    v = np.concatenate([np.zeros(1001), [1.0]])
+    assert window_mean(t, v, 0.0, 2e-6) == pytest.approx(0.25, abs=2e-3)
+
+
+@pytest.mark.parametrize("t0, t1", [(5e-6, 5e-6), (8e-6, 12e-6), (6e-6, 2e-6)])
+def test_window_mean_refuses_an_empty_or_outside_window(t0, t1):
+    t = np.linspace(0.0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        window_mean(t, np.zeros_like(t), t0, t1)
+
+
+def test_window_mean_refuses_garbled_data():
+    t = np.linspace(0.0, 10e-6, 101)
+    v = np.zeros_like(t)
+    v[50] = np.nan
+    with pytest.raises(MeasureError):
+        window_mean(t, v, 1e-6, 9e-6)

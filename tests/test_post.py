@@ -171,6 +171,8 @@ def test_mc_known_figures(tmp_path, monkeypatch, capsys):
     assert found["gain_lp_db"] == [pytest.approx(0.0, abs=0.05)]
     assert found["decay"] == [pytest.approx(late_over_early(1.3e-6), rel=0.05)]
     assert out.count("# decay after the kick") == 8
+    assert found["offset_bp_mv"] == [pytest.approx(5.0, abs=1e-6)]
+    assert found["offset_lp_mv"] == [pytest.approx(-4.0, abs=1e-6)]
 
 
 @pytest.mark.parametrize("slow", [(0, "bp_diff"), (1, "bp_diff"), (0, "lp_cm"), (1, "lp_cm"), (1, "bp_cm")])

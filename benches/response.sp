@@ -1,21 +1,0 @@
-Heiquad response at the typical codes
-.include $ROOT/benches/codes.inc
-.param fc=fc_typ qc=qc_typ cload=0.25p
-.include $ROOT/spice/heiquad.spice
-.include $ROOT/benches/dut.inc
-
-* DUT
-Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd 0 heiquad
-Vsp srcp vcm dc 0 ac 0.5
-Vsn srcn vcm dc 0 ac 0.5 180
-
-.control
-save bpp bpn lpp lpn
-ac dec 100 100k 30Meg
-let hbp = v(bpp) - v(bpn)
-let hlp = v(lpp) - v(lpn)
-set wr_singlescale
-set wr_vecnames
-wrdata response.txt hbp hlp
-.endc
-.end
