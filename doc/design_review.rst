@@ -29,8 +29,11 @@ R6   medium   fp spread sits at the crossings, not at the  the crossings are a m
 R7   medium   one CM amplifier cannot serve both nodes     hq_cmfb_bp with four times the tail    rows cm_pm_bp and cm_pm_lp at fc 0,
                                                            and diode of hq_cmfb_lp, both from the fc_typ and 127 with 0 and 0.25 pF
                                                            fp-coded tail line
-R8   medium   a trimmed Q sees the spread of the phase     4-bit Q DAC, XG3 tail 0.5 (12 + qc)/19 rows q_fixed_code and q_ss_hot
-              error, and a 3-bit DAC could not trim down   of a finger, qc_typ = 3 centres Q
+R8   medium   a trimmed Q sees the spread of the phase     4-bit Q DAC, XG3 tail 0.5 (12 + qc)/19 rows q_fixed_code, q_ss_hot, q_ff_cold;
+              error, and a 3-bit DAC could not trim down   of a finger, qc_typ = 7 centres Q      the model bench prints each node's
+                                                                                                  phase error (spread from tt 0.73 deg
+                                                                                                  at BP and 0.31 deg at LP at ss_cold,
+                                                                                                  over the 0.2 deg budget, Q 7.08)
 R9   medium   the driver's CM came from vcm through an     the 500 ohm halves return straight to  benches/dut.inc, used by every deck
               ideal buffer                                 the vcm pin                            and by the command benches
 R10  high     the floating MIM left the CM pole to the     grounded 1 pF a side in hq_cint (four  cmloop at 0 and 0.25 pF of load, every
@@ -76,9 +79,9 @@ F2   medium   no figure checked the bias cell: XMpk and    PMOS master line at a
               DAC units in triode at ff_hot, XG3's tail    DAC of 0.5 um fingers matched to the   qc 0 and 15 at every corner
               21 to 40% above its share                    master's, XG3's tail and the vtq diode
                                                            of matched 0.75 x 8 um units
-F3   low      XG4 carries the noise of 7 fingers for a     stated in the datasheet with both      the datasheet's noise table (not
-              net input of 1/8 of XGin: 348 uV with XG4    figures                                written yet; datasheet on
-              and 321 uV without at tt                                                            signoff/pending)
+F3   low      XG4 carries the noise of 7 fingers for a     stated in the datasheet with both      the datasheet's noise table from the
+              net input of 1/8 of XGin: 348 uV with XG4    figures                                noise bench (make records): 342 uV
+              and 321 uV without at tt                                                            with XG4 and 315 uV without at tt
 ==== ======== ============================================ ====================================== ======================================
 
 One part of the plan's coverage is not built yet and stands on the pending list: the block bench

@@ -225,3 +225,22 @@ rose by 1 to 2% (9.27 to 9.43 at fast, -20 C, 1.32 V), the peak margin at ff_hot
 did not: fc = 127 gave 2.799 MHz at tt against 2.8 MHz. The fixed part of the fp DAC went from 28
 to 29 units, which lifts the top code to 2.804 MHz and leaves fc = 0 at 1.390 MHz (1.4 MHz or
 less), and fc_typ moved from 33 to 32.
+
+A damping cell whose Gm leads
+-----------------------------
+
+The first model bench stopped at tt: XG3's transconductance leads by 0.055 deg at 2 MHz, and a
+one-pole fit gave a negative time constant. XG3 has no cascode, so no internal pole lags its Gm,
+and its degeneration resistor is bypassed by the source nodes' capacitance, which is a zero. The
+module builds a negative tau as that zero, gm (1 - s tau), and the fit divides Gm by the zero's
+magnitude at 2 MHz instead of multiplying by the pole's.
+
+Integrator phase error over the corners
+---------------------------------------
+
+The model bench prints each integrator's phase error at 2 MHz (model bench, run of 2026-12-24 at
+04:01 UTC, extracted core): -1.72, -2.45 and -1.73 deg at BP and -0.42, -0.73 and -0.38 deg at LP
+at tt, ss_cold and ff_hot. The plan allowed 0.2 deg of spread from tt a node. At ss_cold the
+spread is 0.73 deg at BP and 0.31 deg at LP, because the PMOS loads at 1.08 V have 1.6 times their
+tt output conductance (see the entry on the Q spread from the PMOS loads). Q falls from 8.27 to
+7.08 there, inside the Q row, so the design is kept and the spread is stated in the datasheet.

@@ -1,0 +1,341 @@
+Heiquad datasheet
+=================
+
+Heiquad is a fully differential gm-C bandpass biquad with fp = 2.0 MHz and Q = 8, the low-IF
+channel filter of a short-range receiver. It is built on IHP SG13G2 from sg13_lv MOS, cap_cmim
+and rppd, and runs from 1.08 to 1.32 V over -20 to 85 C. The loop is the two-integrator loop of
+one lossless and one lossy integrator ("Generation of Continuous-Time Two Integrator Loop OTA
+Filter Structures", section V) with signal-node swing equalization. An extra integrating path XG4
+(K4 = m K2, m = 7/8) takes 7/8 of the input current back, so the bandpass and lowpass nodes both
+peak near 0 dB instead of at Q (18 dB). No cell then sees more than the input's swing, which is
+what the 1.08 V supply leaves room for.
+
+::
+
+                          XG3 (0.8, crossed: damping)
+                            +-----+
+                            v     |
+ inp/inn --> XGin (8) ----> BP (bpp/bpn, XC2, XCMB) ----> XG1 (8) ----> LP (lpp/lpn, XC1, XCML)
+        \--> XG4 (7, crossed) --^  ^                                          |
+                                   +---------- XG2 (8, crossed) <--------------+
+
+ hq_bias: iref, fc6..fc0, qc3..qc0 -> vtail, vtq, vcasn, vcase, vload, vcm (pin), vcml
+
+The numbers are unit fingers of one transconductor cell at one current density, so the node
+gains (Gm - Gm4)/Gm3 hold over the corners. Each node has its own CM amplifier (XCMB, XCML) and
+its own capacitor cell (XC2, XC1, 3.8 pF differential at tt).
+
+Operating conditions
+--------------------
+
+=================================== ====== ====== ====== ======
+condition                           min    typ    max    unit
+=================================== ====== ====== ====== ======
+vdd                                 1.08   1.2    1.32   V
+temperature                         -20    27     85     C
+iref, into the pin                         10            uA
+load on each output, to ground      0      0.25   0.25   pF
+source resistance, each input side         500           ohm
+input CM                                   vcm
+code pins, static                   0             vdd    V
+=================================== ====== ====== ====== ======
+
+Every figure below is taken under these conditions: the driver's two 500 ohm halves return to the
+vcm pin, every output carries 0.25 pF, iref comes from vdd and the code pins are driven through
+1 kohm. The CM loops are also judged with no load.
+
+Ports
+-----
+
+========== ========= ======= ============================================================
+pin        direction domain  function
+========== ========= ======= ============================================================
+inp, inn   in        analog  differential input, DC at vcm
+bpp, bpn   out       analog  bandpass node, about 0 dB at fp
+lpp, lpn   out       analog  lowpass node, about 0 dB at fp
+vcm        out       analog  CM reference for the driving stage
+iref       in        analog  10 uA reference current
+fc6..fc0   in        static  fp code, master current (29 + fc)/64 of iref
+qc3..qc0   in        static  Q code, XG3's tail 0.5 (12 + qc)/19 of a tail finger
+vdd, vss   supply            1.08 to 1.32 V
+========== ========= ======= ============================================================
+
+Tuning
+------
+
+fp is set by the 7-bit code fc, which scales every bias line of the filter. The trim search is a
+successive approximation on fc (at most 8 .ac runs): it finds the largest code whose fp lies at
+or below 2.0 MHz and then takes the nearer of it and the next code. Q is set by the 4-bit code qc,
+which is not trimmed: qc = 7, the middle of the code, is used at every corner and centres Q over
+the corners and the crossings. The typical codes fc_typ = 32 and qc_typ = 7 are in
+``benches/codes.inc``.
+
+============ ========= ============ =========================================
+corner       found fc  fp (MHz)     run
+============ ========= ============ =========================================
+tt           32        2.0009       signoff run (1)
+ss_cold      44        1.9950       signoff run (1)
+ff_hot       22        1.9985       signoff run (1)
+ss_hot_low   70        2.0025       signoff run (1), row fp_tuned_ss_hot
+ff_cold_high 10        2.0061       signoff run (1), row q_ff_cold
+ff_hot_low   24        2.0030       crossings (2)
+tt_bcs       17        2.0087       crossings (2)
+tt_wcs       55        1.9999       crossings (2)
+============ ========= ============ =========================================
+
+Near 2.0 MHz one code step moves fp by 0.4% (ss_hot_low, fc 70) to 1.3% (ff_cold_high, fc 10),
+so the trim leaves fp within 0.65% of 2.0 MHz, and every search ends at least 10 codes from
+either end. The tuning map (``doc/tuning_map.png``, record (3)) shows fp over every fc and Q over
+every qc at each point.
+
+.. image:: tuning_map.png
+
+Runs
+----
+
+Each figure names the run that made it and what was simulated:
+
+1. ``signoff run signoff/heiquad.toml``, started 2026-12-24 04:01 UTC on the sources of commit
+   886e415. Extracted core: the five drawn cells from their Magic extraction, hq_bias and
+   hq_ota_damp from their schematics (signoff's table calls such a netlist "schematic").
+   Model rows: the Verilog-A model filter with parameters from block runs in the same run.
+2. ``make crossings``, started 2026-12-24 01:34 UTC, extracted core as in (1), recorded in
+   ``doc/crossings.rst``.
+3. ``make records``, started 2026-12-24 03:54 UTC (maps, sweeps) and 04:03 UTC (noise), model
+   with block-run parameters and transistor checks, recorded in ``doc/records.rst``.
+4. ``signoff run signoff/CELL.toml`` for each drawn cell, 2026-12-24 04:24 UTC, extracted cell.
+
+Performance
+-----------
+
+E marks the extracted core, M the model. Crossings are those of (2) unless a project row runs
+them in (1).
+
+=================================== ============ ======= ======= ======= ============== ====== ====
+row                                 limit        tt      ss_cold ff_hot  crossings      source run
+=================================== ============ ======= ======= ======= ============== ====== ====
+fp, tuned (MHz)                     1.94 to 2.06 2.001   1.995   1.999   2.000 to 2.009 E      1, 2
+Q at qc = 7, tuned                  6.5 to 9.5   8.27    7.08    8.47    6.75 to 9.43   E      1, 2
+BP gain at fp (dB)                  0 +-2        +0.26   -1.09   +0.51   -1.35 to +1.33 E      1, 2
+LP gain at fp (dB)                  0 +-2        +0.38   -0.98   +0.64   -1.24 to +1.46 E      1, 2
+HD3, 80 mV peak at fp (dBc)         -35 or less  -57.6   -62.0   -56.2   -52.4 or less  E      1, 2
+CM phase margin, LP, 18 cases (deg) 55 or more   73.0    77.5    70.3    69.0 or more   E      1, 2
+CM phase margin, BP, 18 cases (deg) 55 or more   69.1    75.6    66.0    64.4 or more   E      1, 2
+power, typical codes (uW)           200 or less  161.8                                  E      1
+2.0 over 3.0 MHz, typical codes, dB 13 or more   17.1                                   E      1
+2.0 over 3.0 MHz, tuned (dB)        13 or more   17.1    15.7    17.3                   E      1
+kick decay, typical codes           0.1 or less  0.0017  0.0014  0.0010                 E      1
+start-up settling (us)              20 or less   3.4     4.7     3.1                    E      1
+peak margin at the HD3 peak (mV)    0 or more    49.1    75.2    4.9     6.6 or more    E      1, 2
+bias cells' margin (mV)             0 or more    90.2    6.6     35.5    9.96 or more   E      1, 2
+Q DAC error (%)                     5 or less    4.09    4.34    4.05    4.48 or less   E      1, 2
+output noise, 1 to 3 MHz, stretch   300 uV       342     293     377     336 to 370     E      1, 2
+fp at fc 0, stretch (MHz)           1.4 or less  1.390                                  E      1
+fp at fc 127, stretch (MHz)         2.8 or more  2.804                                  E      1
+model fp against transistors (%)    3 or less    0.0015  0.0013  0.0016                 M      1
+model Q against transistors (%)     5 or less    0.023   0.014   0.031                  M      1
+model fp (MHz)                      1.94 to 2.06 2.001   1.995   1.998                  M      1
+model Q                             6.5 to 9.5   8.27    7.08    8.47                   M      1
+model BP gain (dB)                  0 +-2        +0.26   -1.09   +0.52                  M      1
+model LP gain (dB)                  0 +-2        +0.38   -0.98   +0.64                  M      1
+=================================== ============ ======= ======= ======= ============== ====== ====
+
+The mismatch rows run 30 fixed-seed samples at ss_cold with the typical codes (run (1), E):
+every sample has Q between 7.14 and 8.15 (limit 6 to 11) and a kick decay of 0.0027 or less
+(limit 0.1), the sigma of fp is 1.03% (limit 3%), and the node gains lie between -1.38 and
++0.47 dB (project rows, 0 +-2 dB).
+
+Two figures miss. The peak margin against the 30 mV design target is 4.9 mV at ff_hot, 23.6 mV at
+slow, 85 C, 1.08 V and 6.6 mV at fast, 85 C, 1.08 V. It is the least Vds - Vdsat over the settled
+cycles of the HD3 run, in XG1's pair, and every signal-path device stays in saturation at every
+corner. Three recorded attempts (``doc/failures.rst``) show 30 mV out of reach while every node
+sits at one CM. The output noise misses the stretch row (see Noise).
+
+Offsets and errors before and after tuning
+------------------------------------------
+
+Before tuning is the filter at the typical codes (fc = 32, qc = 7, the mc bench at each corner);
+after tuning is the code that the trim search finds (the tune bench). Both are from run (1), E.
+
+======================== ========== ========== ========== ==========================
+figure                   tt         ss_cold    ff_hot     note
+======================== ========== ========== ========== ==========================
+fp at fc_typ (MHz)       2.001      1.861      2.172      error +0.04%, -6.9%, +8.6%
+fp after the trim (MHz)  2.001      1.995      1.999      error +0.04%, -0.25%, -0.07%
+Q at fc_typ              8.27       7.46       8.28
+Q after the trim         8.27       7.08       8.47       qc = 7 at every corner
+BP gain at fc_typ (dB)   +0.26      -0.66      +0.37
+BP gain after (dB)       +0.26      -1.09      +0.51
+LP gain at fc_typ (dB)   +0.38      -0.55      +0.49
+LP gain after (dB)       +0.38      -0.98      +0.64
+======================== ========== ========== ========== ==========================
+
+Q follows the code that the trim picks, because the node loss of the PMOS loads grows faster
+with current than Gm does (record (3)). Without mismatch both nodes sit at zero differential DC.
+The mismatch run (30 samples at ss_cold, typical codes) gives the differential DC output offsets:
+
+========== ============ ============ ==================
+node       mean (mV)    sigma (mV)   largest (mV)
+========== ============ ============ ==================
+BP         +1.0         7.9          19.3
+LP         -1.7         10.5         31.5
+========== ============ ============ ==================
+
+BP carries XG1's input offset, since the lossless LP integrator holds XG1's differential input
+at zero current, and LP carries what the loop needs to cancel XG2's and the input cells'
+offsets through XG2. The same run gives fp sigma 1.03% of its mean (1.844 MHz) and Q 7.14 to 8.15.
+
+.. image:: mismatch.png
+
+Response
+--------
+
+.. image:: response_corners.png
+
+Run (1), tuned, extracted core, with the model's BP response dashed over it. The model's curve
+lies within the line width of the transistors' at each corner.
+
+Distortion
+----------
+
+HD3 at fp and two-tone IM3 (1.95 and 2.05 MHz, product at 1.85 MHz) at BP, from the model, with
+one point of each checked against the transistors (record (3)):
+
+=========================== ========= ========= =========
+input, peak differential    tt        ss_cold   ff_hot
+=========================== ========= ========= =========
+HD3, 20 mV (dBc)            -77.9     -82.8     -76.1
+HD3, 80 mV (dBc), model     -57.0     -60.7     -55.9
+HD3, 80 mV, transistors     -57.6     -62.0     -56.2
+HD3, 200 mV (dBc)           -48.2     -52.5     -47.0
+IM3, 40 mV a tone, model    -25.3     -30.4     -23.4
+IM3, 40 mV a tone, trans.   -26.7     -32.2     -24.5
+=========================== ========= ========= =========
+
+HD3 stays low because the bandpass filters the 6 MHz harmonic, while the in-band IM3 product
+does not get that help: it rises 2 dB for every dB of input and reaches -35 dBc at about 23 mV a
+tone at tt. The model gives 0.2 to 1.3 dB more HD3 than the transistors and 1.1 to 1.8 dB more
+IM3. It carries each cell's Gm law only, as a tanh fitted to the cell's DC transfer over
++-160 mV, and leaves out the nonlinearity of the output conductance. The difference was not traced
+further.
+
+.. image:: distortion.png
+
+Noise
+-----
+
+Integrated differential output noise at BP, 1 to 3 MHz, tuned, from .noise on the transistors and
+on the model (record (3)):
+
+============================== ========= ========= =========
+case                           tt        ss_cold   ff_hot
+============================== ========= ========= =========
+with XG4 (uV), transistors     342.2     292.9     376.6
+with XG4 (uV), model           342.0     292.5     376.4
+without XG4 (uV), transistors  315.5     272.7     347.5
+without XG4 (uV), model        315.7     272.8     347.8
+BP gain at fp without XG4 (dB) +18.8     +17.6     +19.0
+============================== ========= ========= =========
+
+XG4 adds the noise of seven fingers for a net input of one eighth of XGin (design review F3): it
+raises the output noise by 8.5% and takes the signal gain at fp from +18.8 dB to +0.3 dB at tt.
+Referred to the input through that gain, the noise is about 330 uV with XG4 and 36 uV without.
+That is the price of the technique. Without
+XG4 both nodes peak at 18.8 dB above the input, which the 1.08 V supply cannot carry at the
+specified 80 mV input.
+
+The model splits the noise power among the cells: XGin 24.7%, XG4 21.6%, XG2 24.8%, XG1 26.3%,
+XG3 2.5% and the driver's resistors under 0.1% at tt, and the shares move by 0.1% or less at the
+other corners. Each integrating cell's own output noise is 3.5 to 4.4 times 4kT Gm over the
+three corners, and XG3's 4.2 to 5.0 times (fnoise in the model table below). In a tt .noise run with per-device contributions the PMOS fixed loads come first,
+then the degeneration resistors and the input pairs (``doc/failures.rst``, output noise). The
+stretch row (300 uV) is missed at tt and ff_hot.
+
+Model
+-----
+
+``model/hq_gm.va`` is one differential transconductor: a tanh Gm law, an excess-phase pole built
+as an internal RC node (a zero where the cell's Gm leads), output conductance and capacitance and
+input capacitance a side to a CM reference, and white output current noise of fnoise times
+4kT Gm. ``make`` compiles it with OpenVAF into ``build/va/hq_gm.osdi``, which signoff loads
+through ``[spice] osdi``. The model filter is the top's netlist with each transconductor replaced
+by the module, the extracted capacitor cells and the top's wire loads on the signal nets kept,
+and each CM amplifier reduced to its input capacitance. It carries the differential path only,
+and its CM sits at vcm through the cells' output conductance. The CM loops are judged on the
+transistors.
+
+The model bench finds the tuned code on the transistors, takes the filter's operating point
+there and runs each transconductor and CM amplifier alone at those pin voltages (two copies of
+each cell, one driven at its inputs and one at its outputs, outputs held by sources). At 2 MHz
+it fits Gm and the excess phase as one pole, reads the output and input admittance, fits the
+tanh range to the odd part of a DC sweep over +-160 mV and takes the output noise from .noise.
+Parameters at tt (run (1)):
+
+====== ========= ========= ========== ========= ========= ========= ======= ===========
+cell   Gm (uS)   tau (ps)  gout a     cout a    cin a     vlin (mV) fnoise  instance
+                           side (nS)  side (fF) side (fF)
+====== ========= ========= ========== ========= ========= ========= ======= ===========
+hq_ota 50.92     165.9     927.6      108.3     7.8       262.6     3.85    XGin
+hq_ota 50.98     165.0     938.6      108.3     7.9       263.3     3.85    XG2
+hq_ota 50.98     165.0     955.2      108.3     7.9       263.3     3.90    XG1
+eq     44.48     163.6     811.1      94.7      6.8       261.8     3.86    XG4
+damp   4.340     -76.2     596.6      16.4      0.5       170.9     4.56    XG3
+====== ========= ========= ========== ========= ========= ========= ======= ===========
+
+The CM amplifiers load BP with 15.6 fF and LP with 12.8 fF a side. At ss_cold and ff_hot Gm is
+55.5 and 46.1 uS, tau 108 and 232 ps and gout 1.50 and 0.83 uS a side (XGin). The model's fp is
+within 0.0016% and its Q within 0.031% of the transistors' at the three corners (the aim was 1% and
+5%), because the block runs give each cell's exact admittances at 2 MHz and the filter's response
+near fp depends on little else. Off the grid of the tuning maps, with parameters interpolated
+in code, it is within 0.07% on fp and 0.25% on Q.
+
+Each integrator's phase error at 2 MHz (excess phase of its Gm less 1/A of its node, lag
+positive) is printed by the model bench:
+
+============== ======== ======== ========
+node           tt       ss_cold  ff_hot
+============== ======== ======== ========
+BP (XG2) (deg) -1.72    -2.45    -1.73
+LP (XG1) (deg) -0.42    -0.73    -0.38
+============== ======== ======== ========
+
+The spread from tt is 0.73 deg at BP and 0.31 deg at LP at ss_cold, against the plan's budget of
+0.2 deg a node. It comes from the PMOS loads at 1.08 V, whose output conductance is 1.6 times the
+tt value. Q falls by 14.4% there (8.27 to 7.08), close to Q times the sum of the two spreads in
+radians (14.5%), and stays inside the Q row.
+
+Layout
+------
+
+``layout/core.py`` draws hq_ota (one layout for XGin, XG1 and XG2), hq_ota_eq, both CM amplifiers
+and hq_cint. hq_ota_damp, hq_bias and the top stay schematics with estimated wire loads. Each
+drawn cell is DRC clean and LVS matched in its own configuration, and meets its row on the
+extraction at tt, ss_cold and ff_hot (run (4)).
+
+========== =========== ====== ====== ================== =================================================
+cell       size (um)   area   wiring cell row, tt /      placement and matching
+                       (um2)  (fF)   ss_cold / ff_hot
+========== =========== ====== ====== ================== =================================================
+hq_ota     98.4 x 36.1 3547   286    Gm 49.7 / 51.1 /   PMOS loads in one n-well along the top, the CM
+                                     48.3 uS            loads under them, cascodes and the ABBA input pair
+                                                        with end dummies in the middle, tails along the
+                                                        bottom interdigitated, degeneration at the right
+hq_ota_eq  87.6 x 36.1 3159   252    Gm 43.5 / 44.7 /   the same pattern with 7 fingers
+                                     42.3 uS
+hq_cmfb_lp 48.9 x 25.3 1237   122    CM gm 50.0 / 53.5  pairs mirror-symmetric, tails ABBA
+                                     / 46.6 uS
+hq_cmfb_bp 49.8 x 43.2 2150   265    CM gm 124 / 132 /  interdigitated diodes in the n-well on top, pairs
+                                     115 uS             common-centroid in the middle, tails along the
+                                                        bottom
+hq_cint    128.8 x     6466   83     C 3.81 / 4.18 /    floating halves antiparallel in the middle,
+           50.2                      3.43 pF            grounded parts at the ends, symmetric about the
+                                                        axis
+========== =========== ====== ====== ================== =================================================
+
+``tools/rules.py`` measures LU.b and the wide-metal spacing on every drawn GDS (``make rules``).
+
+.. image:: layout_hq_ota.png
+.. image:: layout_hq_ota_eq.png
+.. image:: layout_hq_cmfb_lp.png
+.. image:: layout_hq_cmfb_bp.png
+.. image:: layout_hq_cint.png

@@ -21,18 +21,9 @@ bandpass and lowpass nodes both peak near 0 dB instead of at Q.
 The numbers are unit fingers of one transconductor cell at one current density. Every code pin
 is a static level (0 or vdd). The CM reference vcm is a pin, for the driving stage.
 
-## Ports
-
-| pin | direction | function |
-|---|---|---|
-| inp, inn | in | differential input, DC at vcm (the driver returns to vcm) |
-| bpp, bpn | out | bandpass node, about 0 dB at fp |
-| lpp, lpn | out | lowpass node, about 0 dB at fp |
-| vcm | out | CM reference for the driving stage |
-| iref | in | 10 uA reference current into the pin |
-| fc6..fc0 | in | fp code, master current (29 + fc)/64 of iref, static 0 or vdd |
-| qc3..qc0 | in | Q code, XG3's tail 0.5 (12 + qc)/19 of a tail finger, static 0 or vdd |
-| vdd, vss | supply | 1.08 to 1.32 V |
+The datasheet (doc/datasheet.rst) gives the operating conditions, the ports, how the filter is
+tuned, every row at the corners and crossings with the run that made it, the offsets and errors
+before and after tuning, the noise with and without XG4, the model and the layout.
 
 The typical codes are fc_typ = 32 (what the trim search finds at tt) and qc_typ = 7 (the middle of
 the Q code, which centres Q over the corners and the crossings), in benches/codes.inc.
@@ -59,27 +50,34 @@ the Q code, which centres Q over the corners and the crossings), in benches/code
 ## Layout
 
 layout/core.py draws the core with gdstk: hq_ota (one layout for XGin, XG1 and XG2), hq_ota_eq,
-hq_cmfb_lp, hq_cmfb_bp and hq_cint. hq_ota_damp, hq_bias and the top stay schematics with
-estimated wire loads. The figures below are from each cell's own `signoff run` (DRC clean, LVS
-matched, row met on the extraction at tt, ss_cold and ff_hot).
+hq_cmfb_lp, hq_cmfb_bp and hq_cint, with common-centroid input pairs, end dummies,
+interdigitated tails and loads, substrate ties within LU.b and antiparallel MIM halves.
+hq_ota_damp, hq_bias and the top stay schematics with estimated wire loads. Each drawn cell has
+its own configuration (signoff/CELL.toml), which runs DRC and LVS and holds one row on the
+extracted cell. tools/rules.py measures two of the kit's rules on every drawn GDS (`make rules`):
+the largest distance from N+ outside a well to a substrate tie (LU.b, 20 um) and the least space
+beside each class of wide line. Sizes, placement and matching are in the datasheet, and the
+layouts in doc/layout_CELL.png.
 
-| cell | size (um) | area (um2) | wiring (fF) | cell row, tt / ss_cold / ff_hot | matching |
-|---|---|---|---|---|---|
-| hq_ota | 98.4 x 36.1 | 3547 | 286 | Gm 49.7 / 51.1 / 48.3 uS | pair ABBA with end dummies, tails and loads interdigitated |
-| hq_ota_eq | 87.6 x 36.1 | 3159 | 252 | Gm 43.5 / 44.7 / 42.3 uS | the same pattern with 7 fingers |
-| hq_cmfb_lp | 48.9 x 25.3 | 1237 | 122 | CM gm 50.0 / 53.5 / 46.6 uS | pairs mirror-symmetric, tails ABBA |
-| hq_cmfb_bp | 49.8 x 43.2 | 2150 | 265 | CM gm 124 / 132 / 115 uS | pairs common-centroid, tails and diodes interdigitated |
-| hq_cint | 128.8 x 50.2 | 6466 | 83 | C 3.81 / 4.18 / 3.43 pF | floating halves antiparallel, symmetric about the axis |
+## Model
 
-tools/rules.py measures two of the kit's rules on every drawn GDS (`make rules`): the largest
-distance from N+ outside a well to a substrate tie (LU.b, 20 um) and the least space beside each
-class of wide line. The layouts are in doc/layout_CELL.png.
+model/hq_gm.va is the Verilog-A model of one transconductor cell (tanh Gm, excess-phase pole as an
+internal RC node, output conductance and capacitance, input capacitance, its own output noise),
+compiled by `make` with OpenVAF. The model bench (heiquad/bench_model.py) finds the tuned code on
+the transistors, runs every cell alone in the filter's own bias there and fits the model's
+parameters, then runs the model filter (the top with the cells replaced, the capacitor cells as
+extracted) against the transistor filter. The aim was 1% on fp and 5% on Q. It came to within
+0.0016% on fp and 0.031% on Q at the three corners, and within 0.07% and 0.25% at the codes off
+the grid of the tuning maps, where the parameters are interpolated in code. HD3 from the model is
+0.2 to 1.3 dB above the transistors' at 80 mV. The model also carries the tuning maps, the
+distortion sweeps and the noise shares (`make records`, doc/records.rst), and it reproduces the
+transistors' output noise within 0.4 uV.
 
 ## Results
 
 Every figure below is from one run of `signoff run signoff/heiquad.toml` on the committed design.
-Its two failing rows, the model row and the 30 mV design target, stand on signoff/pending, so the
-run ends in SIGNOFF OPEN, which is not a sign-off. The five drawn cells are simulated
+Its one failing row, the 30 mV design target, stands on signoff/pending, so the run ends in
+SIGNOFF OPEN, which is not a sign-off. The five drawn cells are simulated
 from their Magic extraction and hq_bias and hq_ota_damp from their schematics. signoff labels such
 a mixed netlist "schematic" in its table and values.csv. The full per-corner values are in
 build/signoff/heiquad/spec/values.csv after a run.
@@ -106,7 +104,9 @@ build/signoff/heiquad/spec/values.csv after a run.
 | Q DAC error (project row, %) | 5 or less | 4.09 | 4.34 | 4.05 | met |
 | output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 342 | 293 | 377 | missed |
 | fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.390 and 2.804 | | | met |
-| model fp against transistors | 3% or less | | | | not built |
+| model fp against transistors (%) | 3 or less | 0.0015 | 0.0013 | 0.0016 | met |
+| model Q against transistors (project row, %) | 5 or less | 0.023 | 0.014 | 0.031 | met |
+| model fp (MHz), Q, BP and LP gain (dB) (project rows) | as fp, Q and gains | 2.001, 8.27, +0.26, +0.38 | 1.995, 7.08, -1.09, -0.98 | 1.998, 8.47, +0.52, +0.64 | met |
 
 Slow, 85 C, 1.08 V and fast, -20 C, 1.32 V are run as governing cases (project rows): fp 2.003
 MHz at fc 70, Q 6.75 and 23.6 mV of peak margin at the first, Q 9.43 at the second. The peak
@@ -116,10 +116,6 @@ run. The crossings outside CI are recorded in doc/crossings.rst.
 Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
 
 ## Use
-
-The typical-corner response, written to doc/response_tt.png (BP and LP, schematic):
-
-    make response
 
 The layout (GDS in build/gds) and our rule measurement on it:
 
@@ -131,13 +127,18 @@ configuration in signoff/):
 
     make check
 
-One bench at one corner while designing: `make sim BENCH=tune CORNER=ss_cold`.
+One bench at one corner while designing: `make sim BENCH=tune CORNER=ss_cold`. The long records
+outside CI (tuning maps, distortion sweeps and noise shares, doc/records.rst) and the datasheet's
+curves from the last signoff run:
+
+    make records
+    make plots
 
 ## Tools
 
-The project needs `signoff` (the sign-off command), ngspice with OSDI and the IHP SG13G2 kit under
-PDK_ROOT, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (`.ci/run` installs the Python
-packages). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means
+The project needs `signoff` (the sign-off command), ngspice with OSDI, OpenVAF (`openvaf`, which
+`make` runs on the model) and the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy,
+matplotlib, pytest and gdstk (`.ci/run` installs the Python packages). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means
 that every failure is on the pending list, which is not a sign-off.
 
 ## Layout of the repository
@@ -147,8 +148,9 @@ that every failure is on the pending list, which is not a sign-off.
 | spice/ | one hand-written subcircuit a block, and the top heiquad |
 | layout/ | the gdstk script of the drawn core |
 | benches/ | ngspice decks, the bench environment (dut.inc) and the typical codes (codes.inc) |
-| heiquad/ | measurement, trim search and command benches (Python) |
-| tools/ | gm/ID tables, the split top for cmloop, plots, crossings, rule measurement |
+| model/ | the Verilog-A model of a transconductor cell |
+| heiquad/ | measurement, trim search, block runs, the model filter and command benches (Python) |
+| tools/ | gm/ID tables, the split top for cmloop, plots, crossings, long records, rule measurement |
 | signoff/ | the filter's configuration, one analog configuration a drawn cell, the locked limits and the pending list |
 | tests/ | pytest, test inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | design failures, the design review table, plots |
+| doc/ | the datasheet, design failures, the design review table, crossings and long records, plots |
