@@ -59,7 +59,7 @@ def main():
     _, qc = sim.typical_codes()
     fc = bench_tune.trim_fc(folder, qc)
     transistors, volts = transistor_run(folder, fc, qc)
-    parameters = blocks.block_run(folder, volts.__getitem__, fc, qc)
+    parameters = blocks.block_run(folder, volts, fc, qc)
     print_parameters(parameters)
     modelled = model_run(folder, parameters, volts["vcm"])
 

@@ -34,7 +34,7 @@ def main():
     _, qc = sim.typical_codes()
     fc = bench_tune.trim_fc(folder, qc)
     _, volts = bench_model.transistor_run(folder, fc, qc)
-    parameters = blocks.block_run(folder, volts.__getitem__, fc, qc)
+    parameters = blocks.block_run(folder, volts, fc, qc)
     bench_model.print_parameters(parameters)
 
     # TRANSISTORS, WITH AND WITHOUT XG4

@@ -52,11 +52,8 @@ def top_instances(top="heiquad"):
     instances = {}
     for words in cells[top]:
         if words[0].lower().startswith("x"):
-            nets = [w for w in words[1:-1] if "=" not in w]
-            cell = next(w for w in reversed(words[1:]) if "=" not in w)
-            if "=" in words[-1]:
-                nets = nets[:-1]
-            instances[words[0]] = (cell, nets)
+            plain = [w for w in words[1:] if "=" not in w]
+            instances[words[0]] = (plain[-1], plain[:-1])
     return instances, subckt_ports([path])[top]
 
 
@@ -137,16 +134,20 @@ def fixture(instance, cell, pins, volts):
     return lines
 
 
-def fixture_analysis(instances):
-    """Control lines: the ac point, then each transconductor's DC transfer and output noise."""
-    lines = [".control", f"ac lin 1 {F_BLOCK:.0f} {F_BLOCK:.0f}"]
+def current_prints(instances):
+    """Control lines that print every fixture current that parameters() reads."""
+    lines = []
     for instance, (cell, pins) in instances.items():
         name = instance.lower()
-        currents = [f"i(v{name}_a_d)", f"i(e{name}_a_m)"]
+        lines += [f"print i(v{name}_a_d)", f"print i(e{name}_a_m)"]
         if instance not in CM_AMPLIFIERS:
-            currents += [f"i(v{name}_a_{pins[2]})", f"i(v{name}_a_{pins[3]})",
-                         f"i(v{name}_b_{pins[2]})", f"i(v{name}_b_{pins[3]})"]
-        lines += [f"print {c}" for c in currents]
+            lines += [f"print i(v{name}_{copy}_{pin})" for copy in "ab" for pin in pins[2:4]]
+    return lines
+
+
+def fixture_analysis(instances):
+    """Control lines: the ac point, then each transconductor's DC transfer and output noise."""
+    lines = [".control", f"ac lin 1 {F_BLOCK:.0f} {F_BLOCK:.0f}", *current_prints(instances)]
     for instance, (cell, pins) in instances.items():
         if instance in CM_AMPLIFIERS:
             continue
@@ -240,10 +241,10 @@ def phase_error_deg(tau, gm, conductance, f=F_BLOCK):
 
 # ---- BLOCK RUN ----
 
-def parameters(log, folder, instances, temp_c, large_signal=True):
+def parameters(log, folder, instances, temp_c=None):
     """Model parameters of every transconductor and input capacitance of every CM amplifier.
 
-    Without large_signal only the ac point is read (no tanh range, no noise).
+    Without temp_c only the ac point is read (no tanh range, no noise).
     """
     omega = 2 * math.pi * F_BLOCK
     found = {}
@@ -263,7 +264,7 @@ def parameters(log, folder, instances, temp_c, large_signal=True):
         gout, cout = admittance(y22, what=f"{instance} output admittance")
         found[instance] = {"gm": gm, "tau": tau, "gout": gout, "cout": cout, "cin": c_in, "gin": g_in,
                            "phase_deg": math.degrees(math.atan(omega * tau))}
-        if large_signal:
+        if temp_c is not None:
             data = wrdata.read_wrdata(folder / f"dc_{name}.txt", ["idiff"])
             sweep = next(k for k in data if k != "idiff")
             _, found[instance]["vlin"] = tanh_range(2 * data[sweep], data["idiff"])
@@ -292,16 +293,16 @@ def cells_in_place():
     return chosen, wiring
 
 
-def block_run(folder, volts_of, fc, qc):
+def block_run(folder, volts, fc, qc):
     """Run the fixture deck with the filter's op and return the parameters of every block.
 
-    volts_of(net) gives the filter's operating voltage of a net of the top.
+    volts maps each net of the top to its operating voltage in the filter.
     """
     chosen, wiring = cells_in_place()
     lines = []
     for instance, (cell, pins) in chosen.items():
-        volts = {p: volts_of(n) for p, n in zip(pins, wiring[instance]) if n != "vss"}
-        lines += fixture(instance, cell, pins, volts)
+        held = {p: volts[n] for p, n in zip(pins, wiring[instance]) if n != "vss"}
+        lines += fixture(instance, cell, pins, held)
     deck = "\n".join([f"Heiquad block runs at fc = {fc}, qc = {qc}", f".include {sim.env_path('SIGNOFF_HEADER')}",
                       f".include {sim.env_path('SIGNOFF_NETLIST')}", *lines, fixture_analysis(chosen), ".end", ""])
     log = sim.run(deck, folder, "blocks")
@@ -340,12 +341,7 @@ def swept_block_runs(folder, codes, name="codes"):
         # the bench's code sources are set directly, since a reset would parse the kit again
         control += [f"alter vfc{i} dc = {vdd * ((fc >> i) & 1):g}" for i in range(7)]
         control += [f"alter vqc{i} dc = {vdd * ((qc >> i) & 1):g}" for i in range(4)]
-        control += [f"ac lin 1 {F_BLOCK:.0f} {F_BLOCK:.0f}", f"echo point {fc} {qc}"]
-        for instance, (cell, pins) in chosen.items():
-            low = instance.lower()
-            control += [f"print i(v{low}_a_d)", f"print i(e{low}_a_m)"]
-            if instance not in CM_AMPLIFIERS:
-                control += [f"print i(v{low}_{copy}_{pin})" for copy in "ab" for pin in pins[2:4]]
+        control += [f"ac lin 1 {F_BLOCK:.0f} {F_BLOCK:.0f}", f"echo point {fc} {qc}", *current_prints(chosen)]
     control.append(".endc")
     deck = sim.filter_deck(f"Heiquad block runs over {len(codes)} code pairs", "\n".join(lines + control),
                            codes[0][0], codes[0][1], sources="Vsp srcp vcm dc 0\nVsn srcn vcm dc 0")
@@ -356,7 +352,7 @@ def swept_block_runs(folder, codes, name="codes"):
         code = (int(fc), int(qc))
         if code in found:
             raise sim.SimError(f"the block runs printed code pair {code} twice")
-        found[code] = parameters(text, folder, chosen, 0.0, large_signal=False)
+        found[code] = parameters(text, folder, chosen)
     missing = [code for code in codes if code not in found]
     if missing:
         raise sim.SimError(f"the block runs printed no figures at {missing[:4]}")

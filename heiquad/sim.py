@@ -53,10 +53,8 @@ def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None, top=None):
 
     top is the file of the top subcircuit, spice/heiquad.spice unless a bench gives its own variant.
     """
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+    header = env_path("SIGNOFF_HEADER")
+    netlist = env_path("SIGNOFF_NETLIST")
     if sources is None:
         sources = ("Vsp srcp vcm dc 0 ac 0.5\n"
                    "Vsn srcn vcm dc 0 ac 0.5 180")

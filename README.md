@@ -73,6 +73,12 @@ the grid of the tuning maps, where the parameters are interpolated in code. HD3 
 distortion sweeps and the noise shares (`make records`, doc/records.rst), and it reproduces the
 transistors' output noise within 0.4 uV.
 
+signoff/heiquad.toml names build/va/hq_gm.osdi in `[spice] osdi`, and the command benches load
+that same file into their own decks, since signoff hands a command bench no OSDI list. Every run
+of a command bench fails on "unrecognized parameter", and a run of the model fails on "singular"
+too. The transistor filter's runs are not held to "singular": their op prints "singular matrix"
+for the rppd models' internal nodes before gmin stepping converges.
+
 ## Results
 
 Every figure below is from one run of `signoff run signoff/heiquad.toml` on the committed design.
