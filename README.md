@@ -66,12 +66,11 @@ internal RC node, output conductance and capacitance, input capacitance, its own
 compiled by `make` with OpenVAF. The model bench (heiquad/bench_model.py) finds the tuned code on
 the transistors, runs every cell alone in the filter's own bias there and fits the model's
 parameters, then runs the model filter (the top with the cells replaced, the capacitor cells as
-extracted) against the transistor filter. The aim was 1% on fp and 5% on Q. It came to within
-0.0016% on fp and 0.031% on Q at the three corners, and within 0.07% and 0.25% at the codes off
-the grid of the tuning maps, where the parameters are interpolated in code. HD3 from the model is
-0.2 to 1.3 dB above the transistors' at 80 mV. The model also carries the tuning maps, the
-distortion sweeps and the noise shares (`make records`, doc/records.rst), and it reproduces the
-transistors' output noise within 0.4 uV.
+extracted) against the transistor filter. The aim was 1% on fp and 5% on Q. In the run of the
+Results table (extracted core) it came to within 0.0016% on fp and 0.031% on Q at the three
+corners. In the long records (`make records`, doc/records.rst) it is within 0.07% and 0.25% at
+codes off the grid of the tuning maps, where the parameters are interpolated in code, its HD3 is
+0.2 to 1.3 dB above the transistors' at 80 mV, and its output noise is within 0.4 uV of theirs.
 
 signoff/heiquad.toml names build/va/hq_gm.osdi in `[spice] osdi`, and the command benches load
 that same file into their own decks, since signoff hands a command bench no OSDI list. Every run
