@@ -6,7 +6,7 @@ the grid's points; code pairs off the grid are checked against the transistor fi
 
 import csv
 
-from heiquad import bench_tune, blocks, measure, model, response as response_figures, sim
+from heiquad import bench_model, bench_tune, blocks, measure, model, response as response_figures, sim
 
 TARGET_HZ = 2.0e6
 SWEEP = "ac dec 200 400k 10Meg"
@@ -23,8 +23,7 @@ def model_map(folder, runs, codes, name):
     for fc, qc in codes:
         tag = f"_f{fc}_q{qc}"
         filters.append((tag, blocks.interpolate(runs, fc, qc), vcm, model.AC_SOURCES))
-        lines += [f"let hbp = v(bpp{tag}) - v(bpn{tag})", f"let hlp = v(lpp{tag}) - v(lpn{tag})",
-                  "set wr_singlescale", "set wr_vecnames", f"wrdata {name}{tag}.txt hbp hlp"]
+        lines += bench_model.WRITE_RESPONSE.format(tag=tag, name=f"{name}{tag}").splitlines()
     lines.append(".endc")
     sim.run(model.deck(f"Heiquad model over {len(codes)} code pairs", filters, "\n".join(lines)),
             folder, name, model=True)
@@ -57,8 +56,8 @@ def main():
     with open(folder / "checks.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["fc", "qc", "fp_mhz_model", "fp_mhz_transistors", "q_model", "q_transistors"])
+        start, stop = SWEEP.split()[3:5]
         for fc, qc in checks:
-            start, stop = SWEEP.split()[3:5]
             transistors = bench_tune.response(folder, fc, qc, f"check_f{fc}_q{qc}", points=200, start=start,
                                               stop=stop)
             modelled = table[(fc, qc)]

@@ -3,13 +3,12 @@
 from heiquad import bench_tune, blocks, measure, model, response as response_figures, sim
 
 SWEEP = "ac dec 400 1Meg 4Meg"
-RESPONSE = """{op}
-{sweep}
-let hbp = v(bpp{tag}) - v(bpn{tag})
+WRITE_RESPONSE = """let hbp = v(bpp{tag}) - v(bpn{tag})
 let hlp = v(lpp{tag}) - v(lpn{tag})
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt hbp hlp"""
+RESPONSE = "{op}\n{sweep}\n" + WRITE_RESPONSE
 
 
 def transistor_run(folder, fc, qc):
@@ -54,13 +53,22 @@ def print_parameters(parameters):
         print(f"* {instance:4s} cin {1e15 * p['cin']:.1f} fF, gin {1e9 * p['gin']:.3f} nS")
 
 
-def main():
-    folder = sim.signoff_dir()
+def tuned_blocks(folder):
+    """Trim search on the transistors, then block runs at the code found.
+
+    Returns fc, qc, the transistor filter's figures, its op voltages and the blocks' parameters.
+    """
     _, qc = sim.typical_codes()
     fc = bench_tune.trim_fc(folder, qc)
     transistors, volts = transistor_run(folder, fc, qc)
     parameters = blocks.block_run(folder, volts, fc, qc)
     print_parameters(parameters)
+    return fc, qc, transistors, volts, parameters
+
+
+def main():
+    folder = sim.signoff_dir()
+    fc, qc, transistors, volts, parameters = tuned_blocks(folder)
     modelled = model_run(folder, parameters, volts["vcm"])
 
     # INTEGRATOR PHASE ERRORS

@@ -7,7 +7,7 @@ block runs, splits them among the cells and the driver's resistors.
 import csv
 import re
 
-from heiquad import bench_model, bench_tune, blocks, measure, model, response as response_figures, sim
+from heiquad import bench_model, blocks, measure, model, response as response_figures, sim
 
 NOISE = "noise v(bpp{tag}, bpn{tag}) Vsp{tag} dec 200 1Meg 3Meg"
 
@@ -31,11 +31,7 @@ def transistor_noise(folder, fc, qc, top, name):
 
 def main():
     folder = sim.signoff_dir()
-    _, qc = sim.typical_codes()
-    fc = bench_tune.trim_fc(folder, qc)
-    _, volts = bench_model.transistor_run(folder, fc, qc)
-    parameters = blocks.block_run(folder, volts, fc, qc)
-    bench_model.print_parameters(parameters)
+    fc, qc, _, volts, parameters = bench_model.tuned_blocks(folder)
 
     # TRANSISTORS, WITH AND WITHOUT XG4
     top = (sim.ROOT / "spice" / "heiquad.spice").read_text()

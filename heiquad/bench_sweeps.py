@@ -5,7 +5,7 @@ One point of each sweep is checked against the transistor filter.
 
 import csv
 
-from heiquad import bench_dist, bench_model, bench_tune, blocks, measure, model, sim, tones, wrdata
+from heiquad import bench_dist, bench_model, measure, model, sim, tones, wrdata
 
 HD3_MV = [10, 20, 40, 60, 80, 100, 120, 150, 200]
 HD3_CHECK_MV = 80
@@ -61,11 +61,7 @@ def im3(data):
 
 def main():
     folder = sim.signoff_dir()
-    _, qc = sim.typical_codes()
-    fc = bench_tune.trim_fc(folder, qc)
-    transistors, volts = bench_model.transistor_run(folder, fc, qc)
-    parameters = blocks.block_run(folder, volts, fc, qc)
-    bench_model.print_parameters(parameters)
+    fc, qc, transistors, volts, parameters = bench_model.tuned_blocks(folder)
     fp = transistors["fp_hz"]
 
     # HD3 AT FP
