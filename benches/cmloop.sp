@@ -6,7 +6,7 @@ Heiquad common-mode loop gains by double injection
 
 * DUT
 * the split top, with each CM loop broken between its amplifier (amp) and its loads (load)
-Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd 0
+Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 pd cal_en inj injb az cmp_clk cmp_q vdd 0
 + cbamp cbload clamp clload heiquad_cmbreak
 
 Vsp srcp vcm dc 0

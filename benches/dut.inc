@@ -46,3 +46,23 @@ Clbpp bpp 0 {cload}
 Clbpn bpn 0 {cload}
 Cllpp lpp 0 {cload}
 Cllpn lpn 0 {cload}
+
+* MODE PINS
+* pd and the calibration pins are static logic levels through 1 kohm, all low (filter on,
+* calibration off). A deck changes a level with alter, or a clock with alter of [pulse].
+Vpd cpd 0 0
+Rpd cpd pd 1k
+Ven cen 0 0
+Ren cen cal_en 1k
+Vinj cinj 0 0
+Rinj cinj inj 1k
+Vinjb cinjb 0 0
+Rinjb cinjb injb 1k
+Vaz caz 0 0
+Raz caz az 1k
+Vclk cclk 0 0
+Rclk cclk cmp_clk 1k
+
+* LOGIC LOAD
+* cmp_q drives one flip-flop input and its wire
+Ccmpq cmp_q 0 5f

@@ -5,7 +5,7 @@ Heiquad function at the typical codes: a 2.0 MHz and an equal 3.0 MHz tone
 .include $ROOT/benches/dut.inc
 
 * DUT
-Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd 0 heiquad
+Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 pd cal_en inj injb az cmp_clk cmp_q vdd 0 heiquad
 
 * TONES
 * 40 mV peak differential each, 20 mV a side

@@ -65,7 +65,7 @@ def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None, top=None):
 .include {ROOT}/benches/codes.inc
 .param fc={fc} qc={qc} cload={cload}
 .include {ROOT}/benches/dut.inc
-Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd 0 heiquad
+Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 pd cal_en inj injb az cmp_clk cmp_q vdd 0 heiquad
 {sources}
 {analysis}
 .end

@@ -1,4 +1,4 @@
-.subckt heiquad inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 vdd vss
+.subckt heiquad inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 pd cal_en inj injb az cmp_clk cmp_q vdd vss
 
 * LOSSY INTEGRATOR, NODE BP
 * XG4 takes 7/8 of XGin's current back, so both nodes peak at 0 dB instead of at Q
@@ -15,7 +15,7 @@ XC1 lpp lpn vss hq_cint
 XCML lpp lpn vcml vcmcl vtail vdd vss hq_cmfb_lp
 
 * BIAS
-XB iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 qc0 qc1 qc2 qc3 vtail vtq vcasn vcase vload vcm vcml vdd vss hq_bias
+XB iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 qc0 qc1 qc2 qc3 pd vtail vtq vcasn vcase vload vcm vcml vdd vss hq_bias
 
 * WIRE LOADS
 * BP runs to four cells, LP to one

@@ -1,4 +1,4 @@
-.subckt hq_bias iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 qc0 qc1 qc2 qc3 vtail vtq vcasn vcase vload vcm vcml vdd vss
+.subckt hq_bias iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 qc0 qc1 qc2 qc3 pd vtail vtq vcasn vcase vload vcm vcml vdd vss
 
 * REFERENCE
 * gm/ID 20, 64 DAC units (0.5 x 2 um), so one unit carries iref/64 (0.16 uA at 10 uA). The
