@@ -6,6 +6,8 @@ SIGNAL_NETS = {"inp", "inn", "bpp", "bpn", "lpp", "lpn"}
 PORTS = "inp inn bpp bpn lpp lpn vcm vss"
 CARD_KEYS = ["gm", "vlin", "tau", "gout", "cout", "cin", "fnoise"]
 LARGE_SIGNAL_KEYS = {"vlin", "fnoise"}
+# off in normal operation (en = 0), so the model leaves them out with their small load
+CALIBRATION_CELLS = {"hq_calinj", "hq_cmp"}
 
 
 def cards(parameters, tag=""):
@@ -46,6 +48,8 @@ def netlist(parameters, tag="", without=()):
         elif cell == "cparasitic":
             if nets[0] in SIGNAL_NETS:
                 lines.append(f"{instance} {' '.join(nets)} cparasitic {wire_load(instance)}")
+        elif cell in CALIBRATION_CELLS:
+            continue
         elif instance != "XB":
             raise sim.SimError(f"the model has no place for {instance} ({cell})")
     missing = [i for i in blocks.TRANSCONDUCTORS + blocks.CM_AMPLIFIERS if i not in top]

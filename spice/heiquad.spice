@@ -14,6 +14,10 @@ XG1 bpp bpn lpp lpn vtail vcasn vload vcmcl vdd vss hq_ota
 XC1 lpp lpn vss hq_cint
 XCML lpp lpn vcml vcmcl vtail vdd vss hq_cmfb_lp
 
+* CALIBRATION
+XCI inj injb cal_en bpp bpn vtail vdd vss hq_calinj
+XCMP lpp lpn az cmp_clk cal_en cmp_q vtail vdd vss hq_cmp
+
 * BIAS
 XB iref fc0 fc1 fc2 fc3 fc4 fc5 fc6 qc0 qc1 qc2 qc3 pd vtail vtq vcasn vcase vload vcm vcml vdd vss hq_bias
 

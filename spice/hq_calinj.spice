@@ -1,0 +1,2 @@
+.subckt hq_calinj inj injb en bpp bpn vtail vdd vss
+.ends hq_calinj
