@@ -6,9 +6,20 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all tables layout model rules check test signoff sim plots crossings records clean
+.PHONY: all setup response tables layout model rules check test signoff sim plots crossings records clean
 
 all: tables layout build/cmloop/heiquad_cmbreak.spice model
+
+# the Python packages that the project imports
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest gdstk
+
+# the filter's response at tt with the typical codes, extracted core: figures and build/response_tt.png
+response: setup
+	$(MAKE) all
+	signoff sim signoff/heiquad.toml response --corner tt
+	$(PYTHON) tools/plot_response.py build/signoff/heiquad.sim.response/spec/response/tt/response.txt \
+	    --out build/response_tt.png --title "tt, typical codes:"
 
 # the transconductor's Verilog-A model, loaded by the model benches through [spice] osdi
 model: build/va/hq_gm.osdi
@@ -35,7 +46,8 @@ layout:
 rules: layout
 	$(PYTHON) tools/rules.py build/gds/*.gds
 
-check: all test rules signoff
+check: setup
+	$(MAKE) all test rules signoff
 
 test:
 	$(PYTHON) -m pytest -q
