@@ -6,8 +6,8 @@ BIAS_CELLS = ["XB", "XCMB", "XCML"]
 CODES = [(0, 0), (0, 15), (127, 0), (127, 15)]
 
 # CODE PINS
-# A device whose gate is a code pin or vdd is a switch, held in deep triode on purpose.
-SWITCH_GATES = {"vdd", *(f"fc{i}" for i in range(7)), *(f"qc{i}" for i in range(4))}
+# A device whose gate is a code pin, pd, its complement or vdd is a switch, held in deep triode on purpose.
+SWITCH_GATES = {"vdd", "pd", "pdb", *(f"fc{i}" for i in range(7)), *(f"qc{i}" for i in range(4))}
 
 # Q DAC
 # XGin has eight tail fingers a side on its vtail port; XG3's share is its whole tail a side

@@ -31,6 +31,12 @@ FINAL_WINDOW = 2e-6
 FINAL_STEADY = 1e-3  # largest move inside the final window that still counts as settled (V)
 VDD_FRACTION = 0.9
 
+# WAKE-UP
+WAKE_CODES = ["0", "127"]  # the deck's foreach words, which name its files
+WAKE_NODES = ["v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)", "v(vcm)", "v(xdut.vtail)", "v(xdut.vtq)",
+              "v(xdut.vcasn)", "v(xdut.vcase)", "v(xdut.vload)", "v(xdut.vcml)", "v(xdut.vcmcb)",
+              "v(xdut.vcmcl)"]
+
 
 def _read(folder, name, vectors, complex_names=None):
     return wrdata.read_wrdata(pathlib.Path(folder) / name, vectors, complex_names=complex_names)
@@ -126,6 +132,64 @@ def settle_time(t, signals, t_from, band=SETTLE_BAND, final_window=FINAL_WINDOW,
         if t_in - t_from > worst[0]:
             worst = (float(t_in - t_from), name)
     return worst
+
+
+def settle_to_levels(t, signals, levels, t_from, band=SETTLE_BAND):
+    """(seconds after t_from until every signal stays within band of its level, last signal).
+
+    levels holds each signal's target, taken from another run. A signal that is outside the
+    band at the end of the run never settles, and the time cannot be told. A signal already
+    inside the band from t_from on counts 0.
+    """
+    t = _array_checked(t, "t")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("time does not increase")
+    if not t[0] <= t_from < t[-1]:
+        raise MeasureError(f"settling starts at {t_from * 1e6:.3f} us, outside the run "
+                           f"({t[0] * 1e6:.3f} to {t[-1] * 1e6:.3f} us)")
+    if not signals:
+        raise MeasureError("no signals")
+    missing = set(signals) ^ set(levels)
+    if missing:
+        raise MeasureError(f"signals and levels differ in {sorted(missing)}")
+    after = t >= t_from
+    worst = (0.0, None)
+    for name, v in signals.items():
+        v = _array_checked(v, name)
+        if v.shape != t.shape:
+            raise MeasureError(f"{name} has {v.size} points, time has {t.size}")
+        level = float(levels[name])
+        if not np.isfinite(level):
+            raise MeasureError(f"the level of {name} is {level}")
+        outside = np.flatnonzero(after & (np.abs(v - level) > band))
+        if outside.size == 0:
+            continue
+        last = int(outside[-1])
+        if last == len(t) - 1:
+            raise MeasureError(f"{name} ends {1e3 * (v[-1] - level):+.3f} mV from its level, "
+                               f"outside the band of {1e3 * band:g} mV")
+        # re-entry into the band, interpolated between the last sample outside and the next
+        dev0, dev1 = abs(v[last] - level) - band, abs(v[last + 1] - level) - band
+        t_in = t[last] + (t[last + 1] - t[last]) * dev0 / (dev0 - dev1)
+        if t_in - t_from > worst[0]:
+            worst = (float(t_in - t_from), name)
+    return worst
+
+
+def _array_checked(values, name):
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError(f"{name} is not a waveform of 2 or more points")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return values
+
+
+def falling_time(t, v, level):
+    """First time v falls to level, interpolated."""
+    return crossing_time(t, -np.asarray(v, dtype=float), -level)
 
 
 def crossing_time(t, v, level):
@@ -255,7 +319,40 @@ def startup(folder):
     ]
 
 
-BENCHES = {"tunerange": tunerange, "mc": mc, "cmloop": cmloop, "startup": startup}
+def wakeup(folder):
+    lines, cases = [], {}
+    for code in WAKE_CODES:
+        rest = _read(folder, f"wakeup_op_fc{code}.txt", WAKE_NODES)
+        t = rest["time"]
+        final = t >= t[-1] - FINAL_WINDOW
+        levels = {}
+        for node in WAKE_NODES:
+            levels[node] = float(np.mean(rest[node][final]))
+            moving = float(np.max(np.abs(rest[node][final] - levels[node])))
+            if moving > FINAL_STEADY:
+                raise MeasureError(f"fc {code}: {node} still moves by {1e3 * moving:.3f} mV at the "
+                                   f"end of the run with pd low, so it has no operating point")
+
+        data = _read(folder, f"wakeup_fc{code}.txt", ["v(pd)", *WAKE_NODES])
+        t, pd = data["time"], data["v(pd)"]
+        high = float(pd[0])
+        if high < 0.5 or float(pd[-1]) > 0.1 * high:
+            raise MeasureError(f"fc {code}: pd runs from {high:.3f} V to {float(pd[-1]):.3f} V, "
+                               "not from high to low")
+        t_wake = falling_time(t, pd, 0.5 * high)
+        signals = {node: data[node] for node in WAKE_NODES}
+        wake, last = settle_to_levels(t, signals, levels, t_wake)
+        cases[code] = wake
+        lines.append(f"# fc {code}: pd falls at {t_wake * 1e6:.3f} us, every node within "
+                     f"{1e3 * SETTLE_BAND:g} mV of its operating point {wake * 1e6:.3f} us later, "
+                     f"last {last or 'none'}")
+    worst = max(cases, key=cases.get)
+    lines.append(f"# worst at fc {worst}")
+    lines.append(f"wake_us = {cases[worst] * 1e6:.6g}")
+    return lines
+
+
+BENCHES = {"tunerange": tunerange, "mc": mc, "cmloop": cmloop, "startup": startup, "wakeup": wakeup}
 
 
 def main(argv=None):

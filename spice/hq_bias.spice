@@ -88,7 +88,8 @@ XMpc vcml pm vdd vdd sg13_lv_pmos w=4u l=2u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7
 XRl vcml vcm vss rppd w=0.5u l=16u
 XMrc vcm vcm sr vss sg13_lv_nmos w=0.5u l=0.15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMtc sr vtail vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XRv vdd sr vss rhigh w=0.5u l=232u
+XMsv dt pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pd switch, 0.4 to 0.65 kohm
+XRv dt sr vss rhigh w=0.5u l=232u
 XRs sr vss vss rhigh w=0.5u l=74.5u
 XCc vcm vss cap_cmim w=10u l=10u
 
@@ -108,6 +109,27 @@ XRk2 dk1 dk2 vss rppd w=0.5u l=154u
 XRk3 dk2 sr vss rppd w=0.5u l=75u
 XMsk sr nref vss vss sg13_lv_nmos w=4u l=2u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 
+* POWER-DOWN
+* Static paths from vdd to vss: iref's own (XMcr, XMsr, XMref), the DAC into the master (XMpm),
+* the tail line (XMpt, XMnt), the load line (XMpl, XMnl2, XMnl), the Q DAC (XMq*, XMr*,
+* XMnq), the fixed current (XMpf, XMcf, XMdf), the CM reference (XMpc, XRl, XMrc, XMtc), the
+* cascode lines (XMpk, XRe, XMrk, XMtk, XMfk, XRk1 to XRk3, XMsk) and the divider (XRv, XRs).
+* In power-down each is cut by a device whose gate line sits at its own rail, and the divider
+* by XMsv.
+XMin pdb pd vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMip pdb pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The NMOS clamps are 0.3 x 0.13 um because the halo gives the short device the highest Vth:
+* 0.2 nA off at ff_hot against 4 nA at 0.5 x 0.5 um, which took 0.17% from vtail.
+XMoi iref pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMon nref pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMot vtail pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoq vtq pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMok vcasn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ vcase follows through XRe
+XMoc vcm pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ vcml follows through XRl
+XMom pm pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMol vload pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMof pf pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * WIRE LOADS
 Xw1 pm vss cparasitic c=20f
 Xw2 vtail vss cparasitic c=40f
@@ -118,4 +140,5 @@ Xw12 vcase vss cparasitic c=20f
 Xw6 vcm vss cparasitic c=30f
 Xw9 dsum vss cparasitic c=10f
 Xw10 nref vss cparasitic c=20f
+Xw11 pdb vss cparasitic c=10f
 .ends hq_bias

@@ -1,0 +1,43 @@
+hq_cmp decision offset, input load, decision delay and supply current
+.include $ROOT/benches/cmp.inc
+
+* STEPS
+* A differential step rises at T/2 and returns to zero after the latch has reset. It is +10, -10
+* and +10 mV in periods 1 to 3, so q falls, rises and falls, and from period 4 on it walks a
+* staircase from smin in stairs of dstep, one a period.
+.param smin=-5m dstep=0.1m big=10m
+Vwin win 0 pulse(0 1 {per/2} 5n 5n 190n {per})
+Bstep st 0 v = v(win) * ((floor(time/{per}) == 2) ? -{big} : (floor(time/{per}) < 4) ? {big}
++ : {smin} + {dstep} * (floor(time/{per}) - 4))
+
+* ANALYSIS
+.control
+set wr_singlescale
+set wr_vecnames
+
+* INPUT LOAD
+* differential capacitance at 2 MHz (charge over the voltage between inp and inn), with en = 1
+* and az = 1, then with en = 0
+ac lin 1 2meg 2meg
+let c_on = imag((i(vmp) - i(vmn)) / 2 / (v(inp) - v(inn))) / (2 * pi * 2meg)
+alter ven dc = 0
+ac lin 1 2meg 2meg
+let c_off = imag((i(vmp) - i(vmn)) / 2 / (v(inp) - v(inn))) / (2 * pi * 2meg)
+let cin_on_ff = ac1.c_on * 1e15
+let cin_off_ff = c_off * 1e15
+let load_ff = abs(cin_on_ff - cin_off_ff)
+print cin_on_ff cin_off_ff load_ff
+
+* DECISIONS
+save v(q) v(clk) v(st) v(vdd) i(vsup)
+* At most 1 ns a step: with 2 ns one mismatch sample at ff_hot stopped on 'timestep too small'
+* as the latch fired.
+tran 1n 52.5u 0 1n
+meas tran isup_off avg i(vsup) from=100n to=450n
+meas tran isup_on avg i(vsup) from=1u to=2u
+let idd_off_na = -isup_off * 1e9
+let idd_on_ua = -isup_on * 1e6
+print idd_off_na idd_on_ua
+wrdata cmp_tran.txt v(q) v(clk) v(st) v(vdd)
+.endc
+.end
