@@ -52,11 +52,23 @@ check: setup
 test:
 	$(PYTHON) -m pytest -q
 
+# heiquad's run prints as it goes; the drawn cells' runs go alongside it, each into its own log,
+# which is printed after heiquad's. Any run that fails fails the target.
+CELL_CONFIGS := $(filter-out signoff/heiquad.toml,$(CONFIGS))
+
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CELL_CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run signoff/heiquad.toml"; \
+	signoff run signoff/heiquad.toml; status=$$?; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CELL_CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit $$?; \
-	done
+	    cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 sim: all
 	signoff sim signoff/heiquad.toml $(BENCH) --corner $(CORNER)

@@ -24,15 +24,17 @@ foreach code 0 127
   alter @vpd[pwl] = [ 0 0 1 0 ]
   alter @iref[pwl] = [ 0 $&iref_on 1 $&iref_on ]
   save v(pd) v(bpp) v(bpn) v(lpp) v(lpn) v(vcm) v(xdut.vtail) v(xdut.vtq) v(xdut.vcasn) v(xdut.vcase) v(xdut.vload) v(xdut.vcml) v(xdut.vcmcb) v(xdut.vcmcl)
-  tran 10n 20u
+  tran 50n 20u
   wrdata wakeup_op_fc{$code}.txt v(pd) v(bpp) v(bpn) v(lpp) v(lpn) v(vcm) v(xdut.vtail) v(xdut.vtq) v(xdut.vcasn) v(xdut.vcase) v(xdut.vload) v(xdut.vcml) v(xdut.vcmcb) v(xdut.vcmcl)
   destroy all
 
   * WAKE-UP
-  * 10 us in power-down with iref off, then pd falls and iref comes on together
-  alter @vpd[pwl] = [ 0 $&level 10u $&level 10.001u 0 ]
-  alter @iref[pwl] = [ 0 0 10u 0 10.001u $&iref_on ]
-  tran 10n 45u
+  * 3 us in power-down with iref off (the run starts from the power-down operating point), then
+  * pd falls and iref comes on together. At most 50 ns a step: against 10 ns the wake-up time at
+  * tt was the same to 1 ns (10.269 us) and the run 17 times shorter.
+  alter @vpd[pwl] = [ 0 $&level 3u $&level 3.001u 0 ]
+  alter @iref[pwl] = [ 0 0 3u 0 3.001u $&iref_on ]
+  tran 50n 35u
   wrdata wakeup_fc{$code}.txt v(pd) v(bpp) v(bpn) v(lpp) v(lpn) v(vcm) v(xdut.vtail) v(xdut.vtq) v(xdut.vcasn) v(xdut.vcase) v(xdut.vload) v(xdut.vcml) v(xdut.vcmcb) v(xdut.vcmcl)
   destroy all
 end

@@ -36,7 +36,7 @@ temperature                         -20    27     85     C
 iref, into the pin                         10            uA
 load on each output, to ground      0      0.25   0.25   pF
 source resistance, each input side         500           ohm
-input CM                                   vcm
+input CM, from vcm                  -100          +17    mV
 code pins, static                   0             vdd    V
 =================================== ====== ====== ====== ======
 
@@ -57,8 +57,18 @@ vcm        out       analog  CM reference for the driving stage
 iref       in        analog  10 uA reference current
 fc6..fc0   in        static  fp code, master current (29 + fc)/64 of iref
 qc3..qc0   in        static  Q code, XG3's tail 0.5 (12 + qc)/19 of a tail finger
+pd         in        static  power-down, 1 = off (iref off with it); codes are held outside
+cal_en     in        logic   calibration cells on (1) or off and loading as in normal use
+inj, injb  in        logic   injection into bpp (inj) or bpn (injb), f_ref = 2.0 MHz
+az         in        logic   comparator's zeroing, closed while high (opens at T/4)
+cmp_clk    in        logic   comparator's latch, fires on the rising edge (3T/4)
+cmp_q      out       logic   1 when LP fell between the zeroing and the latch (fp low)
 vdd, vss   supply            1.08 to 1.32 V
 ========== ========= ======= ============================================================
+
+The logic pins are driven to 0 or vdd from one bank of flip-flops of the 16 MHz clock, through
+about 1 kohm, and cmp_q drives one flip-flop input. In normal operation pd, cal_en, inj, injb, az
+and cmp_clk are all low.
 
 Tuning
 ------
@@ -104,6 +114,15 @@ Each figure names the run that made it and what was simulated:
 3. ``make records``, started 2026-12-24 03:54 UTC (maps, sweeps) and 04:03 UTC (noise), model
    with block-run parameters and transistor checks, recorded in ``doc/records.rst``.
 4. ``signoff run signoff/CELL.toml`` for each drawn cell, 2026-12-24 04:24 UTC, extracted cell.
+5. ``signoff run signoff/heiquad.toml`` inside ``.ci/run`` on a clean clone, started 2026-12-24
+   09:59 UTC, with the power-down switches and both calibration cells in the top (hq_bias,
+   hq_ota_damp, hq_calinj and hq_cmp as schematics, the five drawn cells extracted). The README's
+   Results table is from this run. The tables of this datasheet from Performance to Layout are
+   from run (1), before the modes were added. Run (5) moved them by little: fp, tuned, 1.993 to
+   2.000 MHz, Q 7.04 to 8.45, the node gains -1.12 to +0.62 dB, HD3 -56.2 dBc or less, CM phase
+   margin 65.9 deg or more, power 161.8 uW, and the mismatch run's Q 7.02 to 7.73 with fp sigma
+   0.92%. The stretch row tune_high fell from 2.804 to 2.797 MHz, and the model's fp and Q errors
+   rose from 0.0016% and 0.031% to 0.27%, both from hq_cmp's load on LP (see Calibration cells).
 
 Performance
 -----------
@@ -145,11 +164,127 @@ every sample has Q between 7.14 and 8.15 (limit 6 to 11) and a kick decay of 0.0
 (limit 0.1), the sigma of fp is 1.03% (limit 3%), and the node gains lie between -1.38 and
 +0.47 dB (project rows, 0 +-2 dB).
 
-Two figures miss. The peak margin against the 30 mV design target is 4.9 mV at ff_hot, 23.6 mV at
+Three figures miss. The peak margin against the 30 mV design target is 4.9 mV at ff_hot, 23.6 mV at
 slow, 85 C, 1.08 V and 6.6 mV at fast, 85 C, 1.08 V. It is the least Vds - Vdsat over the settled
 cycles of the HD3 run, in XG1's pair, and every signal-path device stays in saturation at every
-corner. Three recorded attempts (``doc/failures.rst``) show 30 mV out of reach while every node
-sits at one CM. The output noise misses the stretch row (see Noise).
+corner on the nominal die. It does not hold on every die: with the kit's mismatch models, every one
+of 10 dies at ff_hot puts a signal-path device in triode at the peak (row peak_margin_mc, down to
+-30.6 mV in XG2's pair, with HD3 still far inside its row). Three recorded attempts
+(``doc/failures.rst``) show 30 mV out of reach while every node sits at one CM, and the mismatch
+row needs a change in the cells.
+
+The input CM may sit up to 17 mV above vcm before XG4's pair leaves saturation at the signal peak
+at ff_hot (6.5 mV of margin at +10 mV, -6.0 mV at +25 mV), and at least 100 mV below it at ss_cold
+(11.2 mV of margin left in XG4's tails, fp, gains and HD3 unchanged). These are runs of the HD3
+deck outside the benches with the driver's CM offset, nominal die, fixed code; the lower limit was
+not searched further. The output noise misses the stretch row (see Noise).
+
+Power-down
+----------
+
+With pd = 1 the bias cell holds iref at vss, clamps every NMOS gate line (nref, vtail, vtq, vcasn
+and vcase through its resistor) to vss and every PMOS gate line (pm, vload, pf) to vdd, pulls vcm
+and vcml to vss and opens a PMOS switch (0.4 to 0.65 kohm when on) at the top of the CM divider,
+the one static path that no gate line closes. The transconductors, both CM amplifiers and the
+calibration cells hang on these lines and draw only leakage. The outputs are not driven. The
+codes are levels held outside, so they survive power-down. The receiver switches iref off with
+the same signal.
+
+=================================== ============ ======= ======= ======= ======
+figure                              limit        tt      ss_cold ff_hot  run
+=================================== ============ ======= ======= ======= ======
+supply current, pd = 1, iref off    50 nA at tt, 12.0 nA 0.8 nA  426 nA  5
+                                    1 uA
+wake-up to 10 mV, fc 0 and 127 (us) 20 or less   10.3    11.2    9.4     5
+fp moved by the switches, pd = 0    0.1%         0.002%  0.001%  0.015%  own
+Q moved by the switches, pd = 0     0.1%         0.006%  0.013%  0.007%  own
+=================================== ============ ======= ======= ======= ======
+
+Wake-up is timed from pd falling, with iref turned on at the same instant, until bpp, bpn, lpp,
+lpn and the bias lines vtail, vcasn, vload and vcm stay within 10 mV of the levels of a settled
+run with pd = 0. fc 0 is the slower code at every corner (3.9 to 4.1 us at fc 127). The last row
+compares tune runs with and without the switches at the same codes (node gains moved by 0.0011 dB
+or less).
+
+Calibration cells
+-----------------
+
+The calibration injects a square-wave current at f_ref = 2.0 MHz into BP and reads the sign of
+LP a quarter period after each edge. At fp BP is in phase with the injection and LP lags it by 90
+degrees, so LP crosses zero at T/4 and 3T/4. Off fp the phase at LP moves by 2Q radians per unit
+of relative detuning. hq_calinj sinks a quarter of a tail finger (274 nA at tt, 239 nA at ss_cold,
+300 nA at ff_hot, calinj bench) from bpp while inj is high and from bpn while injb is high, and
+draws 0.2 nA or less with cal_en = 0. Its tail follows the fp code, so the amplitude at LP holds
+over codes and corners. hq_cmp takes LP through 40 fF coupling capacitors into two preamplifier
+stages (gain about 5 each), which store their offsets on the next pair of capacitors while az is
+high. A PMOS StrongARM latch fires at cmp_clk's rising edge and a NAND latch holds the result on
+cmp_q, which is 1 when V(lpp - lpn) has fallen since az opened, so fp lies below f_ref. With
+cal_en = 0 its zeroing switches stay closed, its clock is gated off and cmp_q is 0.
+
+The timing within each 500 ns period, from inj's rising edge, uses edges of one 16 MHz clock,
+through the settling wait as through the decisions:
+
+=========== ======================= ===============================================
+pin         high during             purpose
+=========== ======================= ===============================================
+inj         0 to 250 ns             injection from bpp
+injb        250 to 500 ns           injection from bpn
+az          0 to 125 ns             zeroing, opens at T/4 (first sample)
+cmp_clk     375 to 437.5 ns         latch at 3T/4 (second sample), reset while low
+cal_en      whole calibration
+=========== ======================= ===============================================
+
+The cal bench holds the filter at the trim's code c0 and at two codes either side, runs 24 periods
+to settle and 16 decisions at each, and takes the majority. Its transients step at 3 ns at most,
+with KLU and reltol 1e-3: against 2 ns and reltol 1e-4 the mean V(T/4) - V(3T/4) at fc 32 and 33
+(tt) moved by 0.25 mV of the 6.9 mV that one code makes (single transients outside CI). A
+comparator held idle through the settling wait (az high, cmp_clk low) was tried to save time and
+dropped: when it started, LP's load changed and LP settled again over the first decisions, so at
+ss_cold, fc 45 the decisions read eight 1s and then eight 0s. Run (5), cells on transistors:
+
+=================================== ============ ========= ========= ========= ======================
+figure                              limit        tt        ss_cold   ff_hot    3 dies, ss_cold
+=================================== ============ ========= ========= ========= ======================
+trim's code c0                                   32        45        22        found per die
+wrong decisions at c0 +-1, +-2      0            0         0         0         0, 0, 0
+decision change against c0 (codes)  1 or less    1         0         1         0, 0, 0
+fp where it changes (MHz)           1.96 to 2.04 2.010     2.000     2.011     2.002, 2.001, 2.000
+fp shift, cal_en 1 against 0 (%)    0.1 or less  0.014     0.011     0.022     0.001, 0.026, 0.015
+sampling skew (ns)                  3 or less    0.42      0.42      0.29      0.41, 0.43, 0.40
+LP amplitude (mV)                   20 to 45     28.0-30.1 23.6-25.5 up to 32  22.7 to 25.5
+=================================== ============ ========= ========= ========= ======================
+
+Every majority was 16 to 0. The fp where the decision changes lies 0 to 0.6% above 2.0 MHz,
+which is one code step of truncation plus the tanh compression at the amplitude, LP's phase in
+the transient and the preamplifier's delay. The
+comparator's own figures (cmp and cmp_lag benches, hq_cmp alone with 30 mV of DC offset at its
+inputs, schematic):
+
+=================================== ============ ========= ========= ========= ======
+figure                              limit        tt        ss_cold   ff_hot    run
+=================================== ============ ========= ========= ========= ======
+offset, sigma of 20 dies (mV)       0.6 or less  0.30      0.24      0.40      5, own
+offset on the nominal die (mV)      +-0.6        0.05      0.05      0.05      5
+input load change, en 0 against 1   8 fF         0.0001    0.003     0.00003   5
+differential input capacitance (fF)              20.7      22.7      18.7      own
+read instant before clk (ns)        3            1.46      1.24      1.59      5
+clk to q, nominal (ns)                           1.53      1.71      1.69      own
+supply current, cal_en = 1 (uA)                  32.0      28.0      34.7      own
+supply current, cal_en = 0 (nA)                  10.0      7.4       42.8      own
+=================================== ============ ========= ========= ========= ======
+
+"own" marks runs of ``signoff sim`` on the two benches with 20 samples at every corner, made while
+the cell was designed; run (5) samples the offset at tt only. The latch reads a copy of LP that
+lags by the preamplifier's delay, so the second sampling instant moves earlier by 1.2 to 1.6 ns
+at the typical code and 2.0 ns at fc 0 (0.08% of fp a ns), which the skew budget of 3 ns must
+hold together with the logic's skew.
+
+The coupling capacitors put 20 fF differential on LP in every mode, 0.5% of C1. Against an empty
+cell, at a fixed code (tt, fc 32), fp moves by -0.245%, Q by -0.23% and the LP gain by -0.02 dB,
+over the budget of 0.1% for the calibration cells in normal operation. The trim finds its code
+with this load in place and every locked row is met with it, but tune_high misses its stretch
+row (2.797 MHz) and the model, which leaves the cells out, is off by 0.27%. The budget stands
+on ``signoff/pending`` until the capacitors shrink.
 
 Offsets and errors before and after tuning
 ------------------------------------------

@@ -84,6 +84,53 @@ F3   low      XG4 carries the noise of 7 fingers for a     stated in the datashe
               and 321 uV without at tt                                                            with XG4 and 315 uV without at tt
 ==== ======== ============================================ ====================================== ======================================
 
+Review of the drawn core
+------------------------
+
+==== ======== ============================================ ====================================== ======================================
+id   severity failing case                                 fix                                    covered by
+==== ======== ============================================ ====================================== ======================================
+F4   high     at ff_hot the stack has about 5 mV at the    three attempts on the bias lines       row peak_margin_mc (peak bench, 10
+              signal peak on the nominal die, and with the (larger vcm replica, stiffer divider,  dies at ff_hot, tuned code, 0 mV):
+              kit's mismatch five of six dies put a        larger fixed current) reached -23.0 mV missed, on signoff/pending; the
+              signal-path device in triode                 and cost tune_high; the cells' own     datasheet states it and the input-CM
+                                                           pair mismatch costs 21 mV, so the fix  tolerance
+                                                           belongs in the cells
+F5   medium   no planted fault made the BP CM loop ring,   planted fault: the BP CM amplifier's   [[fault]] cmfb_bp_mirror_load on row
+              so the CM part of mc.decay was shown on      vcmc load wired as a mirror of its x   no_oscillation (mc.decay 1.0009 at tt
+              synthetic signals only                       diode, in schematic and layout         with the fault, BP CM ringing)
+==== ======== ============================================ ====================================== ======================================
+
+Review of the modes plan
+------------------------
+
+==== ======== ============================================ ====================================== ======================================
+id   severity failing case                                 fix                                    covered by
+==== ======== ============================================ ====================================== ======================================
+M1   high     LP's DC offset (sigma 10.5 mV) is far above  the decision is sign(V(3T/4) -         rows cmp_offset (sigma over 20 dies,
+              the few mV a code step moves LP's sample     V(T/4)) through coupling capacitors    tt), cmp_offset_typ, and the
+                                                           and an auto-zeroed preamplifier        cal_mc_* rows on 3 dies at ss_cold
+                                                                                                  with LP's offset; the fail flag comes
+                                                                                                  with the logic
+M2   high     a large comparator pair loads LP with 160 to small input devices behind 40 fF        rows cmp_load_ff (change of input
+              430 fF and its Miller part changes with en   coupling capacitors; with en = 0 the   capacitance, en = 0 against en = 1)
+                                                           zeroing switches stay closed, so LP    and cal_fp_shift (.ac with en = 1 and
+                                                           sees the same load                     en = 0 in the filter)
+M3   med-high the preamplifier's delay or the routing      inj, injb, az and cmp_clk are edges of rows cal_skew (injection edge against
+              moves the sampling instants (0.08% a ns)     one 16 MHz clock; the switch sets the  the zeroing and latch edges) and
+                                                           first instant. The latch reads the     cmp_lag (when the cell reads its pins
+                                                           preamplifier's late copy, so the       against clk: 1.2 to 1.6 ns at the
+                                                           second instant moves by its delay too  typical code), both within 3 ns; the
+                                                                                                  closed loop's skew comes with the logic
+M4   high     in power-down the CM divider draws 1.3 uA at PMOS switch at the divider's top;      rows pd_current (1 uA) and
+              tt and 2.2 uA at ff_hot                      every gate line clamped to its off     pd_current_tt (50 nA) of the
+                                                           rail; the static paths are listed in   pdcurrent bench, row wakeup (20 us at
+                                                           hq_bias                                fc 0 and 127)
+M5   med-high the logic had no pd input and no idle state, pd input and idle state in hq_cal      not built yet: hq_cal and the closed
+              so edges at 2.0 MHz would stay on BP after                                          loop stand on signoff/pending
+              done
+==== ======== ============================================ ====================================== ======================================
+
 One part of the plan's coverage is not built yet and stands on the pending list: the block bench
 that prints each node's phase error at 2 MHz (R8). The CM loops are run at qc = 0, qc_typ and 15
 (R7) in the cmloop bench, with fc = 0, fc_typ and 127 and both loads, 18 cases for each loop.

@@ -244,3 +244,109 @@ at tt, ss_cold and ff_hot. The plan allowed 0.2 deg of spread from tt a node. At
 spread is 0.73 deg at BP and 0.31 deg at LP, because the PMOS loads at 1.08 V have 1.6 times their
 tt output conductance (see the entry on the Q spread from the PMOS loads). Q falls from 8.27 to
 7.08 there, inside the Q row, so the design is kept and the spread is stated in the datasheet.
+
+Power-down clamps that leaked
+-----------------------------
+
+The first power-down clamps on the NMOS gate lines were 0.5 x 0.5 um. At ff_hot they leaked
+4 nA into the lines in normal operation and moved fp by 0.16% (tune bench, extracted core). The
+clamps are now 0.3 x 0.13 um, whose halo gives them the highest Vth of the kit's short devices:
+0.2 nA, and fp, Q and the node gains move by 0.015%, 0.013% and 0.0011 dB or less at the three
+corners against the switches left out.
+
+Peak margin over mismatch dies at ff_hot
+----------------------------------------
+
+The design review of the drawn core found a signal-path device in triode at the signal peak in
+five of six mismatch dies at ff_hot. The row peak_margin_mc (peak bench: trim search and the HD3
+run, 10 dies at ff_hot, extracted core) asks for 0 mV over every die. Runs of the peak bench with
+10 samples:
+
+- Power-down design as landed: -30.6 to -2.9 mV, sigma 10.9 mV. Every die is negative, the worst
+  in XG2's pair.
+- Attempt 1, vcm from eight pair fingers on eight tail fingers (8.4 uA more): the spread of the
+  replica's Vgs fell from about 12 to 5 mV, and the worst die stayed in triode.
+- Attempt 2, attempt 1 with the CM divider 2 um wide (4 uA more), because the replica's PMOS and
+  NMOS halves moved sr by -25 to +12 mV over the corners, and the cascode step rebalanced:
+  -33.4 to +3.2 mV.
+- Attempt 3, attempt 2 with the fixed current from 32 DAC units instead of 8 (7.5 uA more),
+  because an error of 7% in 8 units had put one die's vcasn 40 mV high, and XMtk 1.4 tail fingers
+  so that the step falls with the code: -23.0 to +4.1 mV (sigma 10.0 mV), nominal margin at
+  ff_hot 10.1 mV instead of 4.9 mV, power 185.8 uW. It dropped the stretch row tune_high to
+  2.755 MHz, because at fc 127 the larger vcml and vcase steps put XG4's pair in triode at tt,
+  so it was not kept.
+
+With the bias cell's own mismatch switched off and the cells' kept (seeds 1 to 10, DC margins at
+ff_hot), the worst die still loses 21 mV. That comes from the 0.6 um2 pair sides of XG1 and XG2
+and the node offsets they cause. The pair and its cascode share one Vgs at the tuned code, so
+the bias lines can give at most about 11 mV of nominal room, less than the cells' own loss. The
+row stays on ``signoff/pending`` and needs a change in the cells (a larger pair, or a stack that
+does not share the pair's Vgs).
+
+Injection current from the plan's probe
+---------------------------------------
+
+The first hq_calinj tail was one eighth of a tail finger (0.14 uA) and gave 14.7 mV at LP (tt,
+fc 32, hand transient), half of what the plan's probe table led us to expect. The probe was a
+current source floating between bpp and bpn, while the cell sinks from one side at a time and so
+drives half of its current differentially. The tail is now a quarter of a finger, 28 to 32 mV at
+LP over the corners.
+
+Transient phase error against a code step
+-----------------------------------------
+
+With a 5 ns step the decision changed at c0 + 2 at ss_cold. LP's phase against the injection in
+the transient was 89.55, 90.25 and 90.44 deg at 5, 2.5 and 1 ns steps, about 0.11% of fp at
+5 ns, while half a code step is 0.245% there. The decision bench runs at 2 ns (about 0.02%). An
+ideal 2 MHz sine current at BP gives LP 90.86 deg in a 1 ns transient against 91.90 deg by .ac;
+the cause of that 1.04 deg (about 0.12% of fp) was not found.
+
+Edge feedthrough of the injection pair
+--------------------------------------
+
+The overlap charge of the inj and injb edges alone put 0.32 mV at 2.0 MHz on LP, in quadrature
+with the signal (ss_cold, fc 45, en = 0), and moved the decision by 0.6 mV. Half-width dummy
+devices with drain and source shorted, driven from the opposite level, cancel it to 2 uV. A longer
+en switch (0.5 um) was tried for leakage and leaked more (5.3 nA at ff_hot with en = 0 and inj
+high), so it stays at the minimum length.
+
+Time points that wrdata printed twice
+-------------------------------------
+
+One mismatch die of the decision bench stopped because wrdata's default precision printed two of
+the latch's picosecond steps with the same time, and the reader refuses a time axis that does
+not rise. The decision bench sets ``numdgt=15``.
+
+Comparator: input offset storage and the latch
+----------------------------------------------
+
+- The first preamplifier zeroed its input devices as diodes. Its tails were then in triode at
+  ss_cold (Vds 0.154 V against Vdsat 0.162 V), and loads long enough to fix that (2 um) put about
+  45 fF of gate on each stage output, so the step response lagged about 10 ns over two stages.
+  The stages now store their offsets at the outputs, on the next pair of capacitors, with their
+  inputs reset to a reference of 0.28 V, 0.5 um loads and 11.8 uA a stage.
+- With the latch inputs reset to the same 0.28 V, the PMOS latch pair started in strong inversion
+  and the latch alone gave 0.58 mV of input-referred sigma (8 dies, tt). They are now reset to
+  vdd less one PMOS Vsg, with 2/0.3 um cross pairs: 0.20 mV.
+- An NMOS switch could not pass that reset level (about vdd - 0.5 V), so the latch inputs floated
+  and 4 of 8 dies decided 0 on a -10 mV step. The latch-input switches are PMOS.
+- One ff_hot die stopped on "timestep too small" as the latch fired with 2 ns steps; the cell's
+  bench steps at 1 ns at most.
+- A planted fault with both zeroing switches held open could not be caught: the off switches'
+  leakage held both inputs at the reference and the offset stayed at 0.025 mV.
+- The next planted fault held only inn's zeroing switch open. In the CI run of 62977a2 its
+  ff_hot run stopped on "timestep too small" at vtail 1.88 us in, with g1b floating, and a run
+  that gives no value is no catch, so faults failed (a 2 pF capacitor on the bench's vtail did
+  not help). The planted fault now draws that switch twice as wide as its partner, which leaves
+  every node driven: -3.05 mV at tt, -2.25 mV at ss_cold and -4.05 mV at ff_hot against the
+  row's +-0.6 mV (signoff sim cmp on a patched copy, schematic).
+
+Comparator load on LP
+---------------------
+
+hq_cmp's coupling capacitors put 20 fF differential on LP in every mode (0.5% of C1). At a fixed
+code (tt, fc 32) fp moves by -0.245%, Q by -0.23% and the LP gain by -0.02 dB against an empty
+cell, over the plan's 0.1% for the calibration cells in normal operation. The trim and the
+calibration find the code with this load in place and every locked row is judged with it, so no
+row moves out of its limits, but the coupling capacitors must shrink (with the preamplifier's
+gain raised to keep the offset) before the budget holds.

@@ -14,8 +14,9 @@ DECISION_PERIODS = 16
 SPAN = 2  # codes either side of the trim's code
 JOBS = 5  # one ngspice run a code
 # The transient's own phase error moves the decision by about 0.1% of fp at a 5 ns step and
-# falls with the step squared, so the step is held at 2 ns (0.02%).
-STEP = "2n"
+# falls with the step squared, so at 3 ns it is about 0.04%, a twentieth of a code. Against 2 ns
+# it moved the mean V(T/4) - V(3T/4) by 0.24 mV at fc 32 and 33 (tt), where one code is 6.9 mV.
+STEP = "3n"
 Q_DELAY = 50e-9  # cmp_q is read this long after cmp_clk rises, before it falls
 
 # high time of each level from the start of a period: (start, stop) in periods
@@ -28,8 +29,11 @@ TIMING = {
 
 INJECTION = "@n.xdut.xci.xma.nsg13_lv_nmos[ids]"
 
-# numdgt: the latch's picosecond steps print as equal times at wrdata's default precision
-TRAN = """.control
+# numdgt: the latch's picosecond steps print as equal times at wrdata's default precision.
+# KLU and reltol 1e-3 in place of the project's 1e-4: at fc 32 and 33 (tt, 3 ns steps) the mean
+# V(T/4) - V(3T/4) moved by 0.01 mV and the transient took 0.7 of the time.
+TRAN = """.options klu reltol=1e-3
+.control
 set numdgt=15
 alter ven dc = {vdd}
 {clocks}

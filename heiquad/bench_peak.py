@@ -14,7 +14,8 @@ def main():
     fp = bench_tune.response(folder, fc, qc, "tuned", points=400, start="1Meg", stop="4Meg")["fp_hz"]
     print(f"* fc {fc}, fp {fp / 1e6:.4f} MHz")
 
-    periods = 20
+    # the margin is the least over settled cycles, so a few cycles past the settling time do
+    periods = 5
     stop = tones.SETTLE_S + periods / fp + 0.2e-6
     devices = []
     for device in sim.mos_devices(bench_tune.SIGNAL_PATH):

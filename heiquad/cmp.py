@@ -17,7 +17,8 @@ RAMP_WINDOW = (335e-9, 375e-9)  # the ramp at the pins, before the latch kicks t
 Q_SAMPLE = 480e-9  # q read after the latch clock has fallen
 DELAY_PERIODS = (2, 3)  # q rises, then falls
 STAIR_START = 4
-RAMP_START = 105
+OFFSET_END = 54  # cmp.sp: 50 stairs of 0.2 mV
+RAMP_START = 105  # cmp_lag.sp: 101 stairs of 0.1 mV, then the ramped staircase
 
 VECTORS = ["v(q)", "v(clk)", "v(st)", "v(vdd)"]
 PINS = ["v(inp)", "v(inn)"]
@@ -133,13 +134,13 @@ def checked(data, vdd, least):
 def offset_figures(folder):
     data, vdd = read(folder, VECTORS)
     t, q, clk = data["time"], data["v(q)"], data["v(clk)"]
-    found = checked(data, vdd, RAMP_START)
-    offset = threshold(found[STAIR_START:RAMP_START])
+    found = checked(data, vdd, OFFSET_END)
+    offset = threshold(found[STAIR_START:OFFSET_END])
     rise = delay(t, clk, q, vdd, DELAY_PERIODS[0], True)
     fall = delay(t, clk, q, vdd, DELAY_PERIODS[1], False)
     return [
-        f"# staircase from {found[STAIR_START][0] * 1e3:.3f} to {found[RAMP_START - 1][0] * 1e3:.3f} mV, "
-        f"{sum(d for _, d in found[STAIR_START:RAMP_START])} decisions of 1 in {RAMP_START - STAIR_START}",
+        f"# staircase from {found[STAIR_START][0] * 1e3:.3f} to {found[OFFSET_END - 1][0] * 1e3:.3f} mV, "
+        f"{sum(d for _, d in found[STAIR_START:OFFSET_END])} decisions of 1 in {OFFSET_END - STAIR_START}",
         f"offset_mv = {offset * 1e3:.5g}",
         f"# clk to q: {rise * 1e9:.3f} ns rising, {fall * 1e9:.3f} ns falling",
         f"delay_ns = {max(rise, fall) * 1e9:.5g}",

@@ -16,6 +16,12 @@ EDGE = 0.5e-9
 SLOPE = 0.377e6  # V/s, the deck's ramp
 RAMP = (335e-9, 395e-9)
 RAMP_START = 105
+OFFSET_END = 54
+
+
+def offset_steps(count=OFFSET_END):
+    """The offset deck's step in each period: 50 stairs of 0.2 mV from -5 mV."""
+    return steps_of(count, stair=0.2e-3)
 
 
 def steps_of(count, smin=-5e-3, rmin=-16e-3, stair=0.1e-3, rstair=0.2e-3, big=10e-3):
@@ -126,17 +132,21 @@ def test_threshold_refuses_uneven_stairs():
 # WHOLE RECORD
 
 def test_record_known_offset_and_delay(tmp_path, monkeypatch, capsys):
-    record(tmp_path / "cmp_tran.txt", offset=0.35e-3, rise=1.2e-9, fall=2.7e-9, count=105)
+    # 0.3 mV lies midway between the stairs at 0.2 and 0.4 mV
+    record(tmp_path / "cmp_tran.txt", offset=0.3e-3, rise=1.2e-9, fall=2.7e-9, count=OFFSET_END,
+           steps=offset_steps())
     code, found, err = run(tmp_path, monkeypatch, capsys)
     assert code == 0, err
-    assert found == pytest.approx({"offset_mv": 0.35, "delay_ns": 2.7}, abs=1e-3)
+    assert found == pytest.approx({"offset_mv": 0.3, "delay_ns": 2.7}, abs=1e-3)
 
 
 def test_record_delay_is_the_slower_edge_in_both_orders(tmp_path, monkeypatch, capsys):
-    record(tmp_path / "cmp_tran.txt", offset=-0.82e-3, rise=3.1e-9, fall=0.9e-9, count=105)
+    # -0.85 mV: the stairs below it, -5.0 to -1.0 mV, decide 1, so the offset reads -0.9 mV
+    record(tmp_path / "cmp_tran.txt", offset=-0.85e-3, rise=3.1e-9, fall=0.9e-9, count=OFFSET_END,
+           steps=offset_steps())
     code, found, err = run(tmp_path, monkeypatch, capsys)
     assert code == 0, err
-    assert found == pytest.approx({"offset_mv": -0.85, "delay_ns": 3.1}, abs=1e-3)
+    assert found == pytest.approx({"offset_mv": -0.9, "delay_ns": 3.1}, abs=1e-3)
 
 
 def test_record_known_lag_in_two_cases(tmp_path, monkeypatch, capsys):
@@ -179,7 +189,7 @@ def test_record_q_between_levels_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_record_too_short_fails(tmp_path, monkeypatch, capsys):
-    record(tmp_path / "cmp_tran.txt", count=100, steps=steps_of(100))
+    record(tmp_path / "cmp_tran.txt", count=OFFSET_END - 4, steps=offset_steps(OFFSET_END - 4))
     code, found, err = run(tmp_path, monkeypatch, capsys)
     assert code == 1 and not found
     assert "periods" in err

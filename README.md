@@ -5,7 +5,9 @@ of a short-range receiver. It is built on IHP SG13G2 from sg13_lv MOS, cap_cmim 
 from 1.08 to 1.32 V over -20 to 85 C. The loop is the two-integrator loop of one lossless and one
 lossy integrator ("Generation of Continuous-Time Two Integrator Loop OTA Filter Structures",
 section V) with signal-node swing equalization: XG4 takes 7/8 of the input current back, so the
-bandpass and lowpass nodes both peak near 0 dB instead of at Q.
+bandpass and lowpass nodes both peak near 0 dB instead of at Q. Pin pd switches the filter off,
+and two calibration cells, an injection pair on BP (hq_calinj) and an auto-zeroed comparator on
+LP (hq_cmp), let a logic block find the fp code on the chip from a 2.0 MHz reference.
 
 ```
                           XG3 (0.8, crossed: damping)
@@ -15,7 +17,9 @@ bandpass and lowpass nodes both peak near 0 dB instead of at Q.
         \--> XG4 (7, crossed) --^  ^                                          |
                                    +---------- XG2 (8, crossed) <--------------+
 
- hq_bias: iref, fc6..fc0, qc3..qc0 -> vtail, vtq, vcasn, vcase, vload, vcm (pin), vcml
+ hq_bias: iref, fc6..fc0, qc3..qc0, pd -> vtail, vtq, vcasn, vcase, vload, vcm (pin), vcml
+ XCI (hq_calinj): inj, injb, cal_en -> current into bpp or bpn
+ XCMP (hq_cmp): lpp/lpn, az, cmp_clk, cal_en -> cmp_q
 ```
 
 The numbers are unit fingers of one transconductor cell at one current density. Every code pin
@@ -27,6 +31,77 @@ before and after tuning, the noise with and without XG4, the model and the layou
 
 The typical codes are fc_typ = 32 (what the trim search finds at tt) and qc_typ = 7 (the middle of
 the Q code, which centres Q over the corners and the crossings), in benches/codes.inc.
+
+## Results
+
+Every figure below is from one run of `signoff run signoff/heiquad.toml` inside `.ci/run` on a
+clean clone of the committed design (2026-12-24, started 09:59 UTC). Its failing rows stand on
+signoff/pending, so the run ends in SIGNOFF OPEN, which is not a sign-off. The five drawn cells
+are simulated from their Magic extraction, and hq_bias, hq_ota_damp, hq_calinj and hq_cmp from
+their schematics. signoff labels such a mixed netlist "schematic" in its table and values.csv.
+Every row is judged with the power-down switches and both calibration cells in place (en = 0).
+The full per-corner values are in build/signoff/heiquad/spec/values.csv after a run.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| fp, tuned (MHz) | 1.94 to 2.06 | 1.996 (fc 32) | 2.000 (fc 45) | 1.993 (fc 22) | met |
+| Q at qc_typ = 7, tuned | 6.5 to 9.5 | 8.25 | 7.04 | 8.45 | met |
+| BP gain at fp (dB) | 0 +-2 | +0.26 | -1.12 | +0.51 | met |
+| LP gain at fp (dB) | 0 +-2 | +0.36 | -1.04 | +0.62 | met |
+| HD3, 80 mV peak at fp (dBc) | -35 or less | -57.7 | -62.3 | -56.2 | met |
+| CM phase margin, LP (deg, 18 cases) | 55 or more | 70.9 and up over the three corners | | | met |
+| CM phase margin, BP (deg, 18 cases) | 55 or more | 65.9 and up over the three corners | | | met |
+| power at typical codes (uW) | 200 or less | 161.8 | | | met |
+| 2.0 over 3.0 MHz, typical codes (dB) | 13 or more | 17.1 | | | met |
+| 2.0 over 3.0 MHz, tuned (dB) | 13 or more | 17.1 | 15.6 | 17.3 | met |
+| kick decay, typical codes | 0.1 or less | 0.0017 | 0.0014 | 0.0010 | met |
+| start-up settling (us) | 20 or less | 3.4 | 4.7 | 3.1 | met |
+| mismatch, 30 samples at ss_cold | Q 6 to 11, fp sigma 3% or less, decay 0.1 or less | | Q 7.02 to 7.73, sigma 0.92%, decay 0.0018 or less | | met |
+| mismatch, node gains (project rows) | 0 +-2 dB | | BP -1.28 to +0.21, LP -1.20 to +0.29 | | met |
+| peak margin at the HD3 peak (project row, mV) | 0 or more | 49.1 | 74.6 | 4.9 | met |
+| peak margin, design target (project row, mV) | 30 or more | 49.1 | 74.6 | 4.9 | missed |
+| peak margin over 10 mismatch dies (project row, mV) | 0 or more | | | -32.5 to +0.5 | missed |
+| bias cells' margin, fc 0 and 127, qc 0 and 15 (mV) | 0 or more | 90.1 | 6.7 | 35.5 | met |
+| Q DAC error (project row, %) | 5 or less | 4.09 | 4.34 | 4.05 | met |
+| supply current in power-down, iref off (nA) | 50 at tt, 1000 | 12.0 | 0.8 | 426 | met |
+| wake-up to within 10 mV, fc 0 and 127 (us) | 20 or less | 10.3 | 11.2 | 9.4 | met |
+| calibration decision, wrong at c0 +-1, +-2 | 0 | 0 | 0 | 0 | met |
+| decision change against the trim's code (codes) | 1 or less | 1 | 0 | 1 | met |
+| fp where the decision changes (MHz) | 1.96 to 2.04 | 2.010 | 2.000 | 2.011 | met |
+| the same on 3 mismatch dies at ss_cold | as above | | 0 wrong, change at c0, 2.000 to 2.002 MHz | | met |
+| fp shift, cal_en 1 against 0 (%) | 0.1 or less | 0.014 | 0.011 | 0.022 | met |
+| sampling skew (ns) | 3 or less | 0.42 | 0.42 | 0.29 | met |
+| LP amplitude in calibration (mV) | 20 to 45 | 28.0 to 30.1 (tt) | 23.6 to 25.5 (ss_cold, dies too 22.7 and up) | up to 32.0 | met |
+| comparator offset, sigma of 20 dies (mV) | 0.6 or less | 0.30 | | | met |
+| comparator load change, en 0 against 1 (fF) | 8 or less | 0.0001 | 0.003 | 0.00003 | met |
+| comparator read instant before clk (ns) | 3 or less | 1.46 | 1.24 | 1.59 | met |
+| output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 342 | 293 | 376 | missed |
+| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.386 and 2.797 | | | fc 127 missed |
+| model fp against transistors (%) | 3 or less | 0.26 | 0.26 | 0.26 | met |
+| model Q against transistors (project row, %) | 5 or less | 0.26 | 0.23 | 0.27 | met |
+| model fp (MHz), Q, BP and LP gain (dB) (project rows) | as fp, Q and gains | 2.001, 8.28, +0.26, +0.38 | 2.005, 7.05, -1.12, -1.02 | 1.998, 8.47, +0.52, +0.64 | met |
+
+Slow, 85 C, 1.08 V and fast, -20 C, 1.32 V are run as governing cases (project rows): fp 1.997
+MHz at fc 70, Q 6.74 and 23.5 mV of peak margin at the first, Q 9.41 at the second. The peak
+margin is the least Vds - Vdsat of every signal-path device over the settled cycles of the HD3
+run. The crossings outside CI are recorded in doc/crossings.rst (before the modes were added).
+
+Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
+
+## Getting started
+
+On a fresh clone, with the tools below installed, two commands set up and run the IP. The first
+installs the Python packages, builds the layout and the model, and runs the filter's response
+at tt with the typical codes on the extracted core. It prints fp, Q and the node gains and
+writes the plot build/response_tt.png:
+
+    make response
+
+The second installs the same packages and passes the tests: pytest on the measurement code, the
+rule measurement on the drawn cells, then `signoff run` on every configuration in signoff/
+(about an hour on 8 cores). `.ci/run` calls it:
+
+    make check
 
 ## Design notes
 
@@ -46,6 +121,18 @@ the Q code, which centres Q over the corners and the crossings), in benches/code
   range.
 - doc/failures.rst keeps the failures met on the way and doc/design_review.rst the review
   findings with the bench or row that covers each.
+
+## Modes
+
+- Power-down: with pd = 1 hq_bias holds iref at vss, clamps every NMOS gate line to vss and every
+  PMOS gate line to vdd, pulls vcm to vss and opens a PMOS switch at the top of the CM divider.
+  The codes are held outside. The static paths from vdd to vss are listed in spice/hq_bias.spice.
+- Calibration cells: hq_calinj sinks a quarter of a tail finger from bpp in the first half of
+  each 500 ns period (inj) and from bpn in the second (injb), so LP carries about 30 mV. hq_cmp
+  couples LP through 40 fF a side into a two-stage preamplifier that stores its offsets while az
+  is high, and a StrongARM latch takes sign(V(3T/4) - V(T/4)) at cmp_clk's rising edge. With
+  cal_en = 0 both draw only leakage and hq_cmp keeps its zeroing switches closed, so LP sees the
+  same load in both states. The logic that drives them (hq_cal) comes next.
 
 ## Layout
 
@@ -67,8 +154,10 @@ compiled by `make` with OpenVAF. The model bench (heiquad/bench_model.py) finds 
 the transistors, runs every cell alone in the filter's own bias there and fits the model's
 parameters, then runs the model filter (the top with the cells replaced, the capacitor cells as
 extracted) against the transistor filter. The aim was 1% on fp and 5% on Q. In the run of the
-Results table (extracted core) it came to within 0.0016% on fp and 0.031% on Q at the three
-corners. In the long records (`make records`, doc/records.rst) it is within 0.07% and 0.25% at
+Results table (extracted core) it came to within 0.27% on fp and Q at the three corners. The
+model leaves the calibration cells out, and most of that error is hq_cmp's 20 fF on LP (before
+the cells were added, the same bench gave 0.0016% and 0.031%). In the long records (`make
+records`, doc/records.rst, before the modes were added) it is within 0.07% and 0.25% at
 codes off the grid of the tuning maps, where the parameters are interpolated in code, its HD3 is
 0.2 to 1.3 dB above the transistors' at 80 mV, and its output noise is within 0.4 uV of theirs.
 
@@ -78,59 +167,12 @@ of a command bench fails on "unrecognized parameter", and a run of the model fai
 too. The transistor filter's runs are not held to "singular": their op prints "singular matrix"
 for the rppd models' internal nodes before gmin stepping converges.
 
-## Results
-
-Every figure below is from one run of `signoff run signoff/heiquad.toml` on the committed design.
-Its one failing row, the 30 mV design target, stands on signoff/pending, so the run ends in
-SIGNOFF OPEN, which is not a sign-off. The five drawn cells are simulated
-from their Magic extraction and hq_bias and hq_ota_damp from their schematics. signoff labels such
-a mixed netlist "schematic" in its table and values.csv. The full per-corner values are in
-build/signoff/heiquad/spec/values.csv after a run.
-
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| fp, tuned (MHz) | 1.94 to 2.06 | 2.001 (fc 32) | 1.995 (fc 44) | 1.999 (fc 22) | met |
-| Q at qc_typ = 7, tuned | 6.5 to 9.5 | 8.27 | 7.08 | 8.47 | met |
-| BP gain at fp (dB) | 0 +-2 | +0.26 | -1.09 | +0.51 | met |
-| LP gain at fp (dB) | 0 +-2 | +0.38 | -0.98 | +0.64 | met |
-| HD3, 80 mV peak at fp (dBc) | -35 or less | -57.6 | -62.0 | -56.2 | met |
-| CM phase margin, LP (deg, 18 cases) | 55 or more | 70.3 and up over the three corners | | | met |
-| CM phase margin, BP (deg, 18 cases) | 55 or more | 66.0 and up over the three corners | | | met |
-| power at typical codes (uW) | 200 or less | 161.8 | | | met |
-| 2.0 over 3.0 MHz, typical codes (dB) | 13 or more | 17.1 | | | met |
-| 2.0 over 3.0 MHz, tuned (dB) | 13 or more | 17.1 | 15.7 | 17.3 | met |
-| kick decay, typical codes | 0.1 or less | 0.0017 | 0.0014 | 0.0010 | met |
-| start-up settling (us) | 20 or less | 3.4 | 4.7 | 3.1 | met |
-| mismatch, 30 samples at ss_cold | Q 6 to 11, fp sigma 3% or less, decay 0.1 or less | | Q 7.14 to 8.15, sigma 1.03%, decay 0.0027 or less | | met |
-| mismatch, node gains (project rows) | 0 +-2 dB | | BP -1.38 to +0.37, LP -1.30 to +0.47 | | met |
-| peak margin at the HD3 peak (project row, mV) | 0 or more | 49.1 | 75.2 | 4.9 | met |
-| peak margin, design target (project row, mV) | 30 or more | 49.1 | 75.2 | 4.9 | missed |
-| bias cells' margin, fc 0 and 127, qc 0 and 15 (mV) | 0 or more | 90.2 | 6.6 | 35.5 | met |
-| Q DAC error (project row, %) | 5 or less | 4.09 | 4.34 | 4.05 | met |
-| output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 342 | 293 | 377 | missed |
-| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.390 and 2.804 | | | met |
-| model fp against transistors (%) | 3 or less | 0.0015 | 0.0013 | 0.0016 | met |
-| model Q against transistors (project row, %) | 5 or less | 0.023 | 0.014 | 0.031 | met |
-| model fp (MHz), Q, BP and LP gain (dB) (project rows) | as fp, Q and gains | 2.001, 8.27, +0.26, +0.38 | 1.995, 7.08, -1.09, -0.98 | 1.998, 8.47, +0.52, +0.64 | met |
-
-Slow, 85 C, 1.08 V and fast, -20 C, 1.32 V are run as governing cases (project rows): fp 2.003
-MHz at fc 70, Q 6.75 and 23.6 mV of peak margin at the first, Q 9.43 at the second. The peak
-margin is the least Vds - Vdsat of every signal-path device over the settled cycles of the HD3
-run. The crossings outside CI are recorded in doc/crossings.rst.
-
-Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
-
 ## Use
 
 The layout (GDS in build/gds) and our rule measurement on it:
 
     make layout
     make rules
-
-The tests (pytest on the measurement code, the rule measurement, then `signoff run` on every
-configuration in signoff/):
-
-    make check
 
 One bench at one corner while designing: `make sim BENCH=tune CORNER=ss_cold`. The long records
 outside CI (tuning maps, distortion sweeps and noise shares, doc/records.rst) and the datasheet's
