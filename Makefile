@@ -46,8 +46,16 @@ layout:
 rules: layout
 	$(PYTHON) tools/rules.py build/gds/*.gds
 
+# pytest runs beside the sign-off runs, into its own log, which is printed after them
 check: setup
-	$(MAKE) all test rules signoff
+	$(MAKE) all rules
+	@mkdir -p build/logs; \
+	$(PYTHON) -m pytest -q > build/logs/pytest.log 2>&1 & pid=$$!; \
+	$(MAKE) signoff; status=$$?; \
+	wait $$pid || status=1; \
+	echo "$(PYTHON) -m pytest -q"; \
+	cat build/logs/pytest.log; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q

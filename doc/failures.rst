@@ -297,7 +297,8 @@ Transient phase error against a code step
 
 With a 5 ns step the decision changed at c0 + 2 at ss_cold. LP's phase against the injection in
 the transient was 89.55, 90.25 and 90.44 deg at 5, 2.5 and 1 ns steps, about 0.11% of fp at
-5 ns, while half a code step is 0.245% there. The decision bench runs at 2 ns (about 0.02%). An
+5 ns, while half a code step is 0.245% there. The decision bench ran at 2 ns (about 0.02%), and
+runs at 3 ns (about 0.04%) since CI time called for it (see CI time). An
 ideal 2 MHz sine current at BP gives LP 90.86 deg in a 1 ns transient against 91.90 deg by .ac;
 the cause of that 1.04 deg (about 0.12% of fp) was not found.
 

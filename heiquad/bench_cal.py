@@ -9,7 +9,10 @@ from heiquad import bench_tune, cal, measure, response, sim, wrdata
 PERIOD = 500e-9  # f_ref = 2.0 MHz
 EDGE = 1e-9  # rise and fall of every logic level
 FIRST = 0.5e-6  # first rising edge of inj
-SETTLE_PERIODS = 24
+# Each code starts from rest, and the logic will wait 24 periods (9 tau). The bench waits 12,
+# 4.7 tau at ff_hot: against 24 the mean V(T/4) - V(3T/4) moved by 0.15 mV at most, and no
+# majority changed, at fc 32 and 33 (tt), 45 (ss_cold), 22 and 23 (ff_hot) and on one ss_cold die.
+SETTLE_PERIODS = 12
 DECISION_PERIODS = 16
 SPAN = 2  # codes either side of the trim's code
 JOBS = 5  # one ngspice run a code
