@@ -44,8 +44,11 @@ let hlp = v(lpp) - v(lpn)
 wrdata mc_ac.txt hbp hlp
 
 * DECAY
-* 11 us of ring after each kick, and 0.5 us more so that the last window ends inside the run
+* 11 us of ring after each kick, and 0.5 us more so that the last window ends inside the run.
+* reltol 1e-3 for the transient alone: the decays at the three corners came out as at 1e-4 to
+* 0.2%, and a run whose CM loop rings (the planted fault) took 0.7 of the time.
 save v(srcp) v(srcn) v(bpp) v(bpn) v(lpp) v(lpn)
+option reltol=1e-3
 tran 2n 35.5u 0 10n
 wrdata mc_tran.txt v(srcp) v(srcn) v(bpp) v(bpn) v(lpp) v(lpn)
 .endc

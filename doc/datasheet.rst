@@ -234,11 +234,8 @@ cmp_clk     375 to 437.5 ns         latch at 3T/4 (second sample), reset while l
 cal_en      whole calibration
 =========== ======================= ===============================================
 
-The cal bench holds the filter at the trim's code c0 and at two codes either side, runs 12 periods
-to settle from rest and 16 decisions at each, and takes the majority. The logic will wait 24
-periods (9 tau); against 24, the bench's 12 moved the mean V(T/4) - V(3T/4) by 0.15 mV at most
-and changed no majority (fc 32 and 33 at tt, 45 at ss_cold, 22 and 23 at ff_hot, one ss_cold
-die, single transients outside CI). Its transients step at 3 ns at most,
+The cal bench holds the filter at the trim's code c0 and at two codes either side, runs 24 periods
+to settle and 16 decisions at each, and takes the majority. Its transients step at 3 ns at most,
 with KLU and reltol 1e-3: against 2 ns and reltol 1e-4 the mean V(T/4) - V(3T/4) at fc 32 and 33
 (tt) moved by 0.25 mV of the 6.9 mV that one code makes (single transients outside CI). The
 comparator runs through the settling wait, so LP's load is periodic before the first decision

@@ -97,8 +97,10 @@ F4   high     at ff_hot the stack has about 5 mV at the    three attempts on the
                                                            pair mismatch costs 21 mV, so the fix  tolerance
                                                            belongs in the cells
 F5   medium   no planted fault made the BP CM loop ring,   planted fault: the BP CM amplifier's   [[fault]] cmfb_bp_mirror_load on row
-              so the CM part of mc.decay was shown on      vcmc load wired as a mirror of its x   no_oscillation (mc.decay 1.0009 at tt
-              synthetic signals only                       diode, in schematic and layout         with the fault, BP CM ringing)
+              so the CM part of mc.decay was shown on      vcmc load wired as a mirror of its x   no_oscillation (mc.decay 1.004 to 1.89
+              synthetic signals only                       diode, in schematic and layout         at the corners with the fault, BP CM
+                                                                                                  ringing; signoff sim on a patched
+                                                                                                  copy)
 ==== ======== ============================================ ====================================== ======================================
 
 Review of the modes plan

@@ -351,3 +351,46 @@ cell, over the plan's 0.1% for the calibration cells in normal operation. The tr
 calibration find the code with this load in place and every locked row is judged with it, so no
 row moves out of its limits, but the coupling capacitors must shrink (with the preamplifier's
 gain raised to keep the offset) before the budget holds.
+
+CI time
+-------
+
+The CI run of 62977a2 took 2956 s on 8 cores against the 30 minutes it may take (spec 2349 s,
+faults 524 s). The benches of this issue were the cause: wakeup stepped at 10 ns through two
+65 us transients a corner (773 s at tt alone), the cal bench ran 30 transients of 41 periods at
+2 ns with reltol 1e-4 (about 20 CPU-minutes a corner, each run starting five ngspice runs in a
+slot of signoff's), and the comparator bench walked 100 stairs on 23 dies. What was done, with
+what it moved (single runs outside CI unless named):
+
+- wakeup steps at 50 ns and spends 3 us in power-down before pd falls (the run starts from the
+  power-down operating point): 10.269 us at tt either way, 45 s against 773 s.
+- The cal transients step at 3 ns with KLU and reltol 1e-3. Against 2 ns and reltol 1e-4 the
+  mean V(T/4) - V(3T/4) moved by 0.23 mV at fc 32 and 33 (tt, 6.9 mV a code), and KLU with
+  reltol 1e-3 by 0.01 mV.
+- A settling wait of 12 periods in place of the logic's 24 was tried and dropped. On six single
+  transients (three corners, one die) LP moved by 0.15 mV at most, but in the CI run of 1162e2e
+  the first ss_cold die's decisions at its trim's code read 1 for 13 periods and then 0, a
+  majority of 1 where the run with 24 periods had read one 1 and fifteen 0s. In both runs the
+  decisions changed about 12.5 us after the clocks started, while LP's own samples read 0
+  throughout: something besides LP's amplitude settles over some 25 periods once the clocks
+  start. It was not traced further. The logic's first bit carries it; its later bits start
+  with the clocks already running.
+- A comparator held idle through the settling wait (az high, cmp_clk low) was tried and dropped:
+  LP's load changed when it started, LP settled again over the first decisions, and at ss_cold,
+  fc 45 the 16 decisions read eight 1s and then eight 0s, a tie. Clocked from the first period it
+  reads 16 0s there; holding only cmp_clk low through the wait saved 3% of the time.
+- Trapezoidal integration at 4 ns matched the 2 ns gear run to 0.02 mV but took as long as gear
+  at 3 ns, with more iterations a point; the bench keeps gear, the project's method.
+- The comparator bench walks 50 stairs of 0.2 mV over the same +-5 mV (0.06 mV rms of rounding
+  on a sigma of 0.3 mV), and the peak bench reads 5 settled cycles in place of 20 (the same
+  margins to 0.01 mV on four dies).
+- The drawn cells' sign-off runs and pytest go beside heiquad's run, and this file's longest
+  benches are named first in the rows, since signoff started the benches in the order in which
+  the rows name them.
+
+The faults took about 9 minutes of it: signoff ran each fault's corners one after another, and
+each mc run with the BP CM loop ringing (F5) took about 3 minutes against 30 s without it. The
+mc deck's transient now runs at reltol 1e-3: the decays at the three corners are those of 1e-4
+to 0.2%, and the ringing runs took 0.7 of the time. Two other ways were tried: a large capacitor
+on vcmcb (2.4 to 29 pF) made the loop more stable, not less, and the x diode wired as a mirror
+of vcmc broke the loop without ringing, so F5 stays the vcmc load wired as a mirror.

@@ -4,15 +4,14 @@ import concurrent.futures
 
 import numpy as np
 
-from heiquad import bench_tune, cal, measure, response, sim, wrdata
+from heiquad import bench_tune, cal, measure, sim, wrdata
 
 PERIOD = 500e-9  # f_ref = 2.0 MHz
 EDGE = 1e-9  # rise and fall of every logic level
 FIRST = 0.5e-6  # first rising edge of inj
-# Each code starts from rest, and the logic will wait 24 periods (9 tau). The bench waits 12,
-# 4.7 tau at ff_hot: against 24 the mean V(T/4) - V(3T/4) moved by 0.15 mV at most, and no
-# majority changed, at fc 32 and 33 (tt), 45 (ss_cold), 22 and 23 (ff_hot) and on one ss_cold die.
-SETTLE_PERIODS = 12
+# the logic's wait (9 tau). 12 periods were tried: on one ss_cold die the decisions at the trim's
+# code still changed about 12.5 us after the clocks started, as they did with 24.
+SETTLE_PERIODS = 24
 DECISION_PERIODS = 16
 SPAN = 2  # codes either side of the trim's code
 JOBS = 5  # one ngspice run a code
@@ -47,16 +46,6 @@ let iinj = {injection}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt lp v(az) v(cmp_clk) v(cmp_q) iinj
-.endc"""
-
-AC = """.control
-{levels}
-ac dec 2000 1.7Meg 2.4Meg
-let hbp = v(bpp) - v(bpn)
-let hlp = v(lpp) - v(lpn)
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt hbp hlp
 .endc"""
 
 
@@ -147,10 +136,8 @@ def fp_at(folder, code, qc, vdd, enabled):
     if enabled:
         levels = "\n".join(f"alter {source} dc = {vdd}" for source in ("ven", "vinj", "vaz"))
     name = f"fp_fc{code}_en{int(enabled)}"
-    analysis = AC.format(levels=levels, name=name)
-    sim.run(sim.filter_deck(f"Heiquad response at fc = {code}, cal_en = {int(enabled)}", analysis,
-                            code, qc), folder, name)
-    return measure.bandpass_figures(*response.read(folder / f"{name}.txt"))["fp_hz"]
+    return bench_tune.response(folder, code, qc, name, points=2000, start="1.7Meg", stop="2.4Meg",
+                               levels=levels)["fp_hz"]
 
 
 def main():

@@ -40,22 +40,34 @@ def peak_margin_mv(path, devices):
     return 1e3 * margin
 
 
-def main():
-    folder = sim.signoff_dir()
-    _, qc = sim.typical_codes()
+def tuned(folder, qc):
+    """The trim's code and its fp from a fine .ac run, both printed."""
     fc = bench_tune.trim_fc(folder, qc)
     fp = bench_tune.response(folder, fc, qc, "tuned", points=400, start="1Meg", stop="4Meg")["fp_hz"]
     print(f"* fc {fc}, fp {fp / 1e6:.4f} MHz")
+    return fc, fp
 
-    periods = 20
-    stop = tones.SETTLE_S + periods / fp + 0.2e-6
-    # SATURATION AT THE SIGNAL PEAK
+
+def judged_devices():
+    """The signal-path devices whose saturation is judged; dummies are printed and left out."""
     devices = []
     for device in sim.mos_devices(bench_tune.SIGNAL_PATH):
         if sim.is_dummy(device):
             print(f"* not judged: {device[0]} (dummy, drain and source on {device[1]})")
         else:
             devices.append(device)
+    return devices
+
+
+def main():
+    folder = sim.signoff_dir()
+    _, qc = sim.typical_codes()
+    fc, fp = tuned(folder, qc)
+
+    periods = 20
+    stop = tones.SETTLE_S + periods / fp + 0.2e-6
+    # SATURATION AT THE SIGNAL PEAK
+    devices = judged_devices()
     vectors = " ".join(f"{d[0]}[vds] {d[0]}[vdss]" for d in devices)
     deck = sim.filter_deck("Heiquad HD3 at fp, 80 mV peak",
                            TRAN.format(stop=stop, name="hd3", saved=vectors,

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from heiquad import bench_dist, bench_tune, sim, tones, wrdata
+from heiquad import bench_dist, sim, tones, wrdata
 
 LINES = ["v(vcm)", "v(xdut.vcml)", "v(xdut.vcasn)", "v(xdut.vcase)", "v(xdut.vload)", "v(xdut.vtail)"]
 
@@ -10,19 +10,12 @@ LINES = ["v(vcm)", "v(xdut.vcml)", "v(xdut.vcasn)", "v(xdut.vcase)", "v(xdut.vlo
 def main():
     folder = sim.signoff_dir()
     _, qc = sim.typical_codes()
-    fc = bench_tune.trim_fc(folder, qc)
-    fp = bench_tune.response(folder, fc, qc, "tuned", points=400, start="1Meg", stop="4Meg")["fp_hz"]
-    print(f"* fc {fc}, fp {fp / 1e6:.4f} MHz")
+    fc, fp = bench_dist.tuned(folder, qc)
 
     # the margin is the least over settled cycles, so a few cycles past the settling time do
     periods = 5
     stop = tones.SETTLE_S + periods / fp + 0.2e-6
-    devices = []
-    for device in sim.mos_devices(bench_tune.SIGNAL_PATH):
-        if sim.is_dummy(device):
-            print(f"* not judged: {device[0]} (dummy, drain and source on {device[1]})")
-        else:
-            devices.append(device)
+    devices = bench_dist.judged_devices()
     vectors = " ".join(f"{d[0]}[vds] {d[0]}[vdss]" for d in devices)
     lines = " ".join(LINES)
     deck = sim.filter_deck("Heiquad signal peak at fp, 80 mV peak",

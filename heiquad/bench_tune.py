@@ -6,6 +6,7 @@ TARGET_HZ = 2.0e6
 SIGNAL_PATH = ["XGin", "XG4", "XG2", "XG3", "XG1"]
 
 AC = """.control
+{levels}
 ac dec {points} {start} {stop}
 let hbp = v(bpp) - v(bpn)
 let hlp = v(lpp) - v(lpn)
@@ -15,9 +16,12 @@ wrdata {name}.txt hbp hlp
 .endc"""
 
 
-def response(folder, fc, qc, name, points=100, start="500k", stop="8Meg"):
-    """fp, Q and node gains of the filter at one code pair, from an .ac run."""
-    analysis = AC.format(points=points, start=start, stop=stop, name=name)
+def response(folder, fc, qc, name, points=100, start="500k", stop="8Meg", levels=""):
+    """fp, Q and node gains of the filter at one code pair, from an .ac run.
+
+    levels: control lines (alter ...) that set the bench's pins before the run.
+    """
+    analysis = AC.format(levels=levels, points=points, start=start, stop=stop, name=name)
     sim.run(sim.filter_deck(f"Heiquad response at fc = {fc}", analysis, fc, qc), folder, name)
     return measure.bandpass_figures(*response_figures.read(folder / f"{name}.txt"))
 

@@ -1,12 +1,11 @@
 """Figures of the comparator benches from the transients that benches/cmp.sp and cmp_lag.sp leave."""
 
-import os
 import pathlib
 import sys
 
 import numpy as np
 
-from heiquad import wrdata
+from heiquad import post, wrdata
 from heiquad.measure import MeasureError
 
 # TIMING OF THE DECKS
@@ -164,22 +163,7 @@ BENCHES = {"offset": offset_figures, "lag": lag_figures}
 
 
 def main(argv=None):
-    """Print the figures as `name = value` and notes as '#' lines, or nothing and exit 1."""
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m heiquad.cmp {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cmp: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        lines = BENCHES[argv[0]](folder)
-    except MeasureError as error:
-        print(f"cmp {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post.run_posts("cmp", BENCHES, argv)
 
 
 if __name__ == "__main__":

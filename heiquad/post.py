@@ -355,24 +355,29 @@ def wakeup(folder):
 BENCHES = {"tunerange": tunerange, "mc": mc, "cmloop": cmloop, "startup": startup, "wakeup": wakeup}
 
 
-def main(argv=None):
-    """Print the bench's figures as `name = value` and notes as '#' lines, or nothing and exit 1."""
+def run_posts(module, benches, argv=None):
+    """`python3 -m heiquad.MODULE BENCH`: print the bench's figures as `name = value` and notes as
+    '#' lines, or nothing and exit 1."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m heiquad.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m heiquad.{module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print(f"post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{module} {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        lines = BENCHES[bench](folder)
+        lines = benches[bench](folder)
     except MeasureError as error:
-        print(f"post {bench}: {error}", file=sys.stderr)
+        print(f"{module} {bench}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return run_posts("post", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -185,7 +185,8 @@ curves from the last signoff run:
 
 The project needs `signoff` (the sign-off command), ngspice with OSDI, OpenVAF (`openvaf`, which
 `make` runs on the model) and the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy,
-matplotlib, pytest and gdstk (`.ci/run` installs the Python packages). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means
+matplotlib, pytest and gdstk (`make setup`, which `make check` and `make response` call, installs
+the Python packages). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means
 that every failure is on the pending list, which is not a sign-off.
 
 ## Layout of the repository
