@@ -114,8 +114,8 @@ Each figure names the run that made it and what was simulated:
 3. ``make records``, started 2026-12-24 03:54 UTC (maps, sweeps) and 04:03 UTC (noise), model
    with block-run parameters and transistor checks, recorded in ``doc/records.rst``.
 4. ``signoff run signoff/CELL.toml`` for each drawn cell, 2026-12-24 04:24 UTC, extracted cell.
-5. ``signoff run signoff/heiquad.toml`` inside ``.ci/run`` on a clean clone, started 2026-12-24
-   09:59 UTC, with the power-down switches and both calibration cells in the top (hq_bias,
+5. ``signoff run signoff/heiquad.toml`` inside ``.ci/run`` on a clean clone of commit b0974a5,
+   started 2026-12-24 18:19 UTC, with the power-down switches and both calibration cells in the top (hq_bias,
    hq_ota_damp, hq_calinj and hq_cmp as schematics, the five drawn cells extracted). The README's
    Results table is from this run. The tables of this datasheet from Performance to Layout are
    from run (1), before the modes were added. Run (5) moved them by little: fp, tuned, 1.993 to
@@ -246,14 +246,16 @@ figure                              limit        tt        ss_cold   ff_hot    3
 =================================== ============ ========= ========= ========= ======================
 trim's code c0                                   32        45        22        found per die
 wrong decisions at c0 +-1, +-2      0            0         0         0         0, 0, 0
-decision change against c0 (codes)  1 or less    1         0         1         0, 0, 0
-fp where it changes (MHz)           1.96 to 2.04 2.010     2.000     2.011     2.002, 2.001, 2.000
+decision change against c0 (codes)  1 or less    1         0         1         0, 1, 0
+fp where it changes (MHz)           1.96 to 2.04 2.010     2.000     2.011     2.002, 2.011, 2.000
 fp shift, cal_en 1 against 0 (%)    0.1 or less  0.014     0.011     0.022     0.001, 0.026, 0.015
-sampling skew (ns)                  3 or less    0.42      0.42      0.29      0.41, 0.43, 0.40
-LP amplitude (mV)                   20 to 45     28.0-30.1 23.6-25.5 up to 32  22.7 to 25.5
+sampling skew (ns)                  3 or less    0.36      0.26      0.28      0.36, 0.27, 0.31
+LP amplitude (mV)                   20 to 45     28.0-30.1 23.6-24.3 28.4-32.0 22.7 to 25.5
 =================================== ============ ========= ========= ========= ======================
 
-Every majority was 16 to 0. The fp where the decision changes lies 0 to 0.6% above 2.0 MHz,
+Every majority was 16 to 0 but two, both on dies next to the change: 15 to 1 (die 1, c0) and
+13 to 3 (die 2, c0, where LP's mean V(T/4) - V(3T/4) was -0.7 mV and the die's comparator decided
+1). The fp where the decision changes lies 0 to 0.6% above 2.0 MHz,
 which is one code step of truncation plus the tanh compression at the amplitude, LP's phase in
 the transient and the preamplifier's delay. The
 comparator's own figures (cmp and cmp_lag benches, hq_cmp alone with 30 mV of DC offset at its
@@ -262,8 +264,8 @@ inputs, schematic):
 =================================== ============ ========= ========= ========= ======
 figure                              limit        tt        ss_cold   ff_hot    run
 =================================== ============ ========= ========= ========= ======
-offset, sigma of 20 dies (mV)       0.6 or less  0.30      0.24      0.40      5, own
-offset on the nominal die (mV)      +-0.6        0.05      0.05      0.05      5
+offset, sigma of 20 dies (mV)       0.6 or less  0.31      0.24      0.40      5, own
+offset on the nominal die (mV)      +-0.6        -0.1      0.1       0.1       5
 input load change, en 0 against 1   8 fF         0.0001    0.003     0.00003   5
 differential input capacitance (fF)              20.7      22.7      18.7      own
 read instant before clk (ns)        3            1.46      1.24      1.59      5
@@ -273,7 +275,8 @@ supply current, cal_en = 0 (nA)                  10.0      7.4       42.8      o
 =================================== ============ ========= ========= ========= ======
 
 "own" marks runs of ``signoff sim`` on the two benches with 20 samples at every corner, made while
-the cell was designed; run (5) samples the offset at tt only. The latch reads a copy of LP that
+the cell was designed, with stairs of 0.1 mV; run (5) samples the offset at tt only, with stairs
+of 0.2 mV, so a die's offset reads to +-0.1 mV. The latch reads a copy of LP that
 lags by the preamplifier's delay, so the second sampling instant moves earlier by 1.2 to 1.6 ns
 at the typical code and 2.0 ns at fc 0 (0.08% of fp a ns), which the skew budget of 3 ns must
 hold together with the logic's skew.

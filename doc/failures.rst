@@ -394,3 +394,6 @@ mc deck's transient now runs at reltol 1e-3: the decays at the three corners are
 to 0.2%, and the ringing runs took 0.7 of the time. Two other ways were tried: a large capacitor
 on vcmcb (2.4 to 29 pF) made the loop more stable, not less, and the x diode wired as a mirror
 of vcmc broke the loop without ringing, so F5 stays the vcmc load wired as a mirror.
+
+The CI run of b0974a5 on a clean clone took 1351 s on 8 cores (spec 1097 s, faults 236 s, pytest
+and the drawn cells' runs beside them).

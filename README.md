@@ -35,7 +35,7 @@ the Q code, which centres Q over the corners and the crossings), in benches/code
 ## Results
 
 Every figure below is from one run of `signoff run signoff/heiquad.toml` inside `.ci/run` on a
-clean clone of the committed design (2026-12-24, started 09:59 UTC). Its failing rows stand on
+clean clone of commit b0974a5 (2026-12-24, started 18:19 UTC). Its failing rows stand on
 signoff/pending, so the run ends in SIGNOFF OPEN, which is not a sign-off. The five drawn cells
 are simulated from their Magic extraction, and hq_bias, hq_ota_damp, hq_calinj and hq_cmp from
 their schematics. signoff labels such a mixed netlist "schematic" in its table and values.csv.
@@ -68,11 +68,11 @@ The full per-corner values are in build/signoff/heiquad/spec/values.csv after a 
 | calibration decision, wrong at c0 +-1, +-2 | 0 | 0 | 0 | 0 | met |
 | decision change against the trim's code (codes) | 1 or less | 1 | 0 | 1 | met |
 | fp where the decision changes (MHz) | 1.96 to 2.04 | 2.010 | 2.000 | 2.011 | met |
-| the same on 3 mismatch dies at ss_cold | as above | | 0 wrong, change at c0, 2.000 to 2.002 MHz | | met |
+| the same on 3 mismatch dies at ss_cold | as above | | 0 wrong, change at c0 or c0 + 1, 2.000 to 2.011 MHz | | met |
 | fp shift, cal_en 1 against 0 (%) | 0.1 or less | 0.014 | 0.011 | 0.022 | met |
-| sampling skew (ns) | 3 or less | 0.42 | 0.42 | 0.29 | met |
-| LP amplitude in calibration (mV) | 20 to 45 | 28.0 to 30.1 (tt) | 23.6 to 25.5 (ss_cold, dies too 22.7 and up) | up to 32.0 | met |
-| comparator offset, sigma of 20 dies (mV) | 0.6 or less | 0.30 | | | met |
+| sampling skew (ns) | 3 or less | 0.36 | 0.26 | 0.28 | met |
+| LP amplitude in calibration (mV) | 20 to 45 | 28.0 to 30.1 | 23.6 to 24.3 (dies 22.7 to 25.5) | 28.4 to 32.0 | met |
+| comparator offset, sigma of 20 dies (mV) | 0.6 or less | 0.31 | | | met |
 | comparator load change, en 0 against 1 (fF) | 8 or less | 0.0001 | 0.003 | 0.00003 | met |
 | comparator read instant before clk (ns) | 3 or less | 1.46 | 1.24 | 1.59 | met |
 | output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 342 | 293 | 376 | missed |
@@ -99,7 +99,8 @@ writes the plot build/response_tt.png:
 
 The second installs the same packages and passes the tests: pytest on the measurement code, the
 rule measurement on the drawn cells, then `signoff run` on every configuration in signoff/
-(about an hour on 8 cores). `.ci/run` calls it:
+(23 minutes on 8 cores in the CI run of the Results; pytest and the drawn cells' runs go beside
+heiquad's and print after it). `.ci/run` calls it:
 
     make check
 
