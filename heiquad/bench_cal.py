@@ -1,7 +1,5 @@
 """cal bench: the fp calibration's decisions at five codes around the trim's code."""
 
-import concurrent.futures
-
 import numpy as np
 
 from heiquad import bench_tune, cal, measure, sim, wrdata
@@ -9,12 +7,13 @@ from heiquad import bench_tune, cal, measure, sim, wrdata
 PERIOD = 500e-9  # f_ref = 2.0 MHz
 EDGE = 1e-9  # rise and fall of every logic level
 FIRST = 0.5e-6  # first rising edge of inj
-# the logic's wait (9 tau). 12 periods were tried: on one ss_cold die the decisions at the trim's
-# code still changed about 12.5 us after the clocks started, as they did with 24.
-SETTLE_PERIODS = 24
+# One transient walks the codes upwards, as the logic steps fc with the clocks running. LP
+# settles from rest before the first code's decisions and after each step of one code before
+# the next ones (2Q/w0 is 1.3 us at Q = 8, so a step of one code is 0.3% of it after 10 periods).
+SETTLE_FIRST = 16
+SETTLE_STEP = 10
 DECISION_PERIODS = 16
 SPAN = 2  # codes either side of the trim's code
-JOBS = 5  # one ngspice run a code
 # The transient's own phase error moves the decision by about 0.1% of fp at a 5 ns step and
 # falls with the step squared, so at 3 ns it is about 0.04%, a twentieth of a code. Against 2 ns
 # it moved the mean V(T/4) - V(3T/4) by 0.24 mV at fc 32 and 33 (tt), where one code is 6.9 mV.
@@ -37,7 +36,6 @@ INJECTION = "@n.xdut.xci.xma.nsg13_lv_nmos[ids]"
 TRAN = """.options klu reltol=1e-3
 .control
 set numdgt=15
-alter ven dc = {vdd}
 {clocks}
 save lpp lpn az cmp_clk cmp_q {injection}
 tran {step} {stop} 0 {step}
@@ -53,9 +51,14 @@ def supply():
     return float(sim.env_value("SIGNOFF_VDD"))
 
 
-def clock_lines(vdd):
-    """alter lines that turn the bench's static levels into the calibration's clocks."""
-    lines = []
+def clock_lines(vdd, stop):
+    """alter lines that turn the bench's static levels into the calibration's clocks.
+
+    The operating point is solved with every level low, as on the chip before the logic starts,
+    and cal_en rises with the first edges of inj and az.
+    """
+    delay = FIRST - EDGE / 2
+    lines = [f"alter @ven[pulse] = [ 0 {vdd} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {2 * stop:.6g} {4 * stop:.6g} ]"]
     for source, (rise, fall) in TIMING.items():
         delay = FIRST + rise * PERIOD - EDGE / 2
         width = (fall - rise) * PERIOD - EDGE
@@ -75,23 +78,50 @@ def cmp_has_devices():
 # ---------------------------------------------------------------- TRANSIENT
 
 
-def transient(folder, code, qc, vdd):
-    """Run the calibration's clocks at one code; the wrdata file of the run."""
-    stop = FIRST + (SETTLE_PERIODS + DECISION_PERIODS) * PERIOD + PERIOD / 8
-    name = f"cal_fc{code}"
-    analysis = TRAN.format(vdd=vdd, clocks=clock_lines(vdd), injection=INJECTION, step=STEP,
-                           stop=f"{stop:.6g}", name=name)
+def schedule(codes):
+    """(code, first settling period, first decision period) of each code, and the periods in all."""
+    blocks, period = [], 0
+    for index, code in enumerate(codes):
+        settle = SETTLE_FIRST if index == 0 else SETTLE_STEP
+        blocks.append((code, period, period + settle))
+        period += settle + DECISION_PERIODS
+    return blocks, period
+
+
+def code_lines(vdd, blocks):
+    """alter lines that step the fp code pins at the start of each code's first settling period."""
+    lines = []
+    for bit in range(7):
+        points = [(0.0, vdd * ((blocks[0][0] >> bit) & 1))]
+        for (before, _, _), (code, begin, _) in zip(blocks, blocks[1:]):
+            when = FIRST + begin * PERIOD
+            points += [(when - EDGE / 2, vdd * ((before >> bit) & 1)), (when + EDGE / 2, vdd * ((code >> bit) & 1))]
+        pairs = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        lines.append(f"alter @vfc{bit}[pwl] = [ {pairs} ]")
+    return "\n".join(lines)
+
+
+def transient(folder, codes, qc, vdd):
+    """Run the calibration's clocks over the codes in one transient; the wrdata file and the schedule."""
+    blocks, periods = schedule(codes)
+    stop = FIRST + periods * PERIOD + PERIOD / 8
+    name = f"cal_fc{codes[0]}_to_{codes[-1]}"
+    clocks = clock_lines(vdd, stop) + "\n" + code_lines(vdd, blocks)
+    analysis = TRAN.format(clocks=clocks, injection=INJECTION, step=STEP, stop=f"{stop:.6g}", name=name)
     run_folder = folder / name
-    sim.run(sim.filter_deck(f"Heiquad calibration clocks at fc = {code}", analysis, code, qc),
-            run_folder, name)
-    return run_folder / f"{name}.txt"
+    sim.run(sim.filter_deck(f"Heiquad calibration clocks over fc = {codes[0]} to {codes[-1]}", analysis,
+                            codes[0], qc), run_folder, name)
+    return run_folder / f"{name}.txt", blocks
 
 
-def figures_of(path, vdd, use_cmp):
-    """Decisions, LP amplitude and the worst skew of one transient."""
-    data = wrdata.read_wrdata(path, ["lp", "v(az)", "v(cmp_clk)", "v(cmp_q)", "iinj"])
+def read_run(path):
+    return wrdata.read_wrdata(path, ["lp", "v(az)", "v(cmp_clk)", "v(cmp_q)", "iinj"])
+
+
+def figures_of(data, vdd, use_cmp, first):
+    """Decisions, LP amplitude and the worst skew of the decision periods from period `first` on."""
     t = data["time"]
-    starts = FIRST + PERIOD * np.arange(SETTLE_PERIODS, SETTLE_PERIODS + DECISION_PERIODS)
+    starts = FIRST + PERIOD * np.arange(first, first + DECISION_PERIODS)
 
     from_lp = cal.lp_decisions(t, data["lp"], starts, PERIOD)
     drop = float(np.mean(cal.lp_drops(t, data["lp"], starts, PERIOD)))
@@ -130,14 +160,9 @@ def figures_of(path, vdd, use_cmp):
 # ---------------------------------------------------------------- AC
 
 
-def fp_at(folder, code, qc, vdd, enabled):
-    """fp by .ac, with calibration off or in the state it decides in (inj = 1, az = 1)."""
-    levels = ""
-    if enabled:
-        levels = "\n".join(f"alter {source} dc = {vdd}" for source in ("ven", "vinj", "vaz"))
-    name = f"fp_fc{code}_en{int(enabled)}"
-    return bench_tune.response(folder, code, qc, name, points=2000, start="1.7Meg", stop="2.4Meg",
-                               levels=levels)["fp_hz"]
+def fp_at(folder, code, qc):
+    """fp by .ac with calibration off, as the code is used."""
+    return bench_tune.response(folder, code, qc, f"fp_fc{code}", points=2000, start="1.7Meg", stop="2.4Meg")["fp_hz"]
 
 
 def main():
@@ -153,12 +178,12 @@ def main():
     if codes[0] < 0 or codes[-1] > 127:
         raise sim.SimError(f"codes {codes[0]} to {codes[-1]} leave the fp code's range")
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        paths = list(pool.map(lambda code: transient(folder, code, qc, vdd), codes))
+    path, blocks = transient(folder, codes, qc, vdd)
+    data = read_run(path)
 
     majorities, amplitudes, worst = [], [], None
-    for code, path in zip(codes, paths):
-        found = figures_of(path, vdd, use_cmp)
+    for code, _, first in blocks:
+        found = figures_of(data, vdd, use_cmp, first)
         vote = cal.majority(found["decisions"])
         majorities.append(vote)
         amplitudes.append(found["amplitude"])
@@ -181,18 +206,15 @@ def main():
     print(f"skew_ns = {1e9 * abs(worst[0]):.3f}")
     if change is None:
         print(f"* no code from {codes[0]} to {codes[-1]} has a majority of 0: no change code, "
-              "so fp_cal_mhz and fp_shift_pct are not printed")
+              "so fp_cal_mhz is not printed")
         print(f"change_offset_codes = {SPAN + 1}")
         return
     print(f"change_code = {change}")
     print(f"change_offset_codes = {abs(change - center)}")
 
-    fp_off = fp_at(folder, change, qc, vdd, enabled=False)
-    fp_on = fp_at(folder, change, qc, vdd, enabled=True)
-    print(f"fp_cal_mhz = {fp_off / 1e6:.5f}")
-    print(f"fp_cal_err_pct = {100 * (fp_off / bench_tune.TARGET_HZ - 1):.4f}")
-    print(f"* fp with calibration on {fp_on / 1e6:.5f} MHz")
-    print(f"fp_shift_pct = {100 * abs(fp_on / fp_off - 1):.4f}")
+    fp = fp_at(folder, change, qc)
+    print(f"fp_cal_mhz = {fp / 1e6:.5f}")
+    print(f"fp_cal_err_pct = {100 * (fp / bench_tune.TARGET_HZ - 1):.4f}")
 
 
 if __name__ == "__main__":

@@ -174,12 +174,19 @@ def test_skew_missing_or_extra_edge():
 
 def test_clock_edges_on_the_16_mhz_grid():
     tick = 62.5e-9
+    stop = 20e-6
     found = {}
-    for line in bench_cal.clock_lines(1.2).splitlines():
+    for line in bench_cal.clock_lines(1.2, stop).splitlines():
         words = line.split()
         source = words[1][1:].split("[")[0]
         _, high, delay, rise, fall, width, period = (float(w) for w in words[4:11])
-        assert high == 1.2 and period == T
+        assert high == 1.2
+        if source == "ven":
+            # cal_en rises with the first edges and stays high to the end
+            assert (delay + rise / 2 - bench_cal.FIRST) / tick == pytest.approx(0)
+            assert delay + rise + width > stop and period > stop
+            continue
+        assert period == T
         up = delay + rise / 2
         down = delay + rise + width + fall / 2
         found[source] = ((up - bench_cal.FIRST) / tick, (down - bench_cal.FIRST) / tick)
@@ -229,7 +236,7 @@ def synthetic_run(path, sign, delay=0.0):
 def test_figures_of_a_run(tmp_path, use_cmp):
     path = tmp_path / "run.txt"
     synthetic_run(path, 1, delay=2e-9)
-    found = bench_cal.figures_of(path, 1.2, use_cmp)
+    found = bench_cal.figures_of(bench_cal.read_run(path), 1.2, use_cmp, 24)
     assert found["decisions"] == [1] * 16
     assert found["drop"] == pytest.approx(0.06, rel=1e-3)
     assert found["amplitude"] == pytest.approx(0.03, rel=1e-3)
@@ -237,7 +244,7 @@ def test_figures_of_a_run(tmp_path, use_cmp):
     assert found["skew"][0] == pytest.approx(2e-9, abs=0.3e-9)
 
     synthetic_run(path, -1)
-    found = bench_cal.figures_of(path, 1.2, use_cmp)
+    found = bench_cal.figures_of(bench_cal.read_run(path), 1.2, use_cmp, 24)
     assert found["decisions"] == [0] * 16
     assert found["drop"] == pytest.approx(-0.06, rel=1e-3)
     assert abs(found["skew"][0]) < 0.3e-9
@@ -249,7 +256,47 @@ def test_figures_of_a_garbled_run(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(MeasureError):
-        bench_cal.figures_of(path, 1.2, False)
+        bench_cal.figures_of(bench_cal.read_run(path), 1.2, False, 24)
     path.write_text(lines[0].replace("iinj", "ixxx") + "\n" + "\n".join(lines[1:]) + "\n")
     with pytest.raises(MeasureError):
-        bench_cal.figures_of(path, 1.2, False)
+        bench_cal.read_run(path)
+
+
+def test_figures_of_a_window_past_the_record(tmp_path):
+    path = tmp_path / "run.txt"
+    synthetic_run(path, 1)
+    with pytest.raises(MeasureError):
+        bench_cal.figures_of(bench_cal.read_run(path), 1.2, False, 30)
+
+
+def test_schedule_of_the_walk():
+    blocks, periods = bench_cal.schedule([30, 31, 32])
+    first, step, count = bench_cal.SETTLE_FIRST, bench_cal.SETTLE_STEP, bench_cal.DECISION_PERIODS
+    assert blocks == [(30, 0, first), (31, first + count, first + count + step),
+                      (32, first + 2 * count + step, first + 2 * count + 2 * step)]
+    assert periods == first + 2 * step + 3 * count
+
+
+def code_at(lines, when, vdd=1.2):
+    """The fp code that the alter lines of code_lines put on the pins at a time."""
+    code = 0
+    for line in lines.splitlines():
+        bit = int(line.split("[")[0][len("alter @vfc"):])
+        values = [float(w) for w in line.split("[")[2].split("]")[0].split()]
+        times, levels = values[0::2], values[1::2]
+        assert all(b > a for a, b in zip(times, times[1:]))
+        level = float(np.interp(when, times, levels))
+        assert level in (0.0, vdd)
+        code |= int(level > 0) << bit
+    return code
+
+
+def test_code_lines_step_the_pins_between_blocks():
+    blocks, _ = bench_cal.schedule([62, 63, 64, 65])
+    lines = bench_cal.code_lines(1.2, blocks)
+    assert len(lines.splitlines()) == 7
+    for index, (code, begin, first) in enumerate(blocks):
+        assert code_at(lines, bench_cal.FIRST + (begin + 0.5) * T) == code
+        assert code_at(lines, bench_cal.FIRST + (first + 3) * T) == code
+        if index:
+            assert code_at(lines, bench_cal.FIRST + (begin - 0.5) * T) == blocks[index - 1][0]
