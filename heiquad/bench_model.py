@@ -14,7 +14,7 @@ RESPONSE = "{op}\n{sweep}\n" + WRITE_RESPONSE
 def transistor_run(folder, fc, qc):
     """The transistor filter at one code: its figures and the op voltage of every block's nets."""
     top, ports = blocks.top_instances()
-    nets = sorted({net for instance in blocks.TRANSCONDUCTORS + blocks.CM_AMPLIFIERS
+    nets = sorted({net for instance in blocks.TRANSCONDUCTORS + blocks.LOADS
                    for net in top[instance][1] if net != "vss"})
     nodes = {net: blocks.deck_node(net, ports) for net in nets}
     analysis = RESPONSE.format(op="op\n" + blocks.op_prints(nodes.values()), sweep=SWEEP, tag="",
@@ -48,9 +48,9 @@ def print_parameters(parameters):
         print(f"* {instance:4s} gm {1e6 * p['gm']:.3f} uS, tau {1e12 * p['tau']:.1f} ps "
               f"({p['phase_deg']:.3f} deg), gout {1e9 * p['gout']:.2f} nS, cout {1e15 * p['cout']:.1f} fF, "
               f"cin {1e15 * p['cin']:.1f} fF, vlin {1e3 * p['vlin']:.1f} mV, fnoise {p['fnoise']:.2f}")
-    for instance in blocks.CM_AMPLIFIERS:
+    for instance in blocks.LOADS:
         p = parameters[instance]
-        print(f"* {instance:4s} cin {1e15 * p['cin']:.1f} fF, gin {1e9 * p['gin']:.3f} nS")
+        print(f"* {instance:4s} cin {1e15 * p['cin']:.2f} fF, gin {1e9 * p['gin']:.3f} nS")
 
 
 def tuned_blocks(folder):
@@ -73,8 +73,8 @@ def main():
 
     # INTEGRATOR PHASE ERRORS
     # BP: XG2 into BP, loss of every cell on BP but XG3's Gm3, which damps on purpose
-    loss_bp = node_loss(parameters, ["XGin", "XG4", "XG2", "XG3"], ["XG1", "XG3", "XCMB"])
-    loss_lp = node_loss(parameters, ["XG1"], ["XG2", "XCML"])
+    loss_bp = node_loss(parameters, ["XGin", "XG4", "XG2", "XG3"], ["XG1", "XG3", "XCMB", "XCI"])
+    loss_lp = node_loss(parameters, ["XG1"], ["XG2", "XCML", "XCMP"])
     phase_bp = blocks.phase_error_deg(parameters["XG2"]["tau"], parameters["XG2"]["gm"], loss_bp)
     phase_lp = blocks.phase_error_deg(parameters["XG1"]["tau"], parameters["XG1"]["gm"], loss_lp)
 

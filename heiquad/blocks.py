@@ -1,9 +1,10 @@
-"""Block runs: each transconductor and CM amplifier of the filter alone, in the filter's own bias.
+"""Block runs: each cell of the filter alone, in the filter's own bias.
 
 The filter's operating point gives every pin voltage of a cell. A fixture holds a copy of the cell
 at those voltages with sources and measures its differential short-circuit currents at 2 MHz:
 one copy driven at its inputs (Gm, input admittance, output noise, DC transfer) and one at its
-outputs (output admittance). The model's parameters are fitted to these runs.
+outputs (output admittance). A CM amplifier or calibration cell is a load on its node, and only
+its input copy is built. The model's parameters are fitted to these runs.
 """
 
 import math
@@ -20,6 +21,10 @@ F_BLOCK = 2.0e6
 BOLTZMANN = 1.380649e-23
 TRANSCONDUCTORS = ["XGin", "XG4", "XG2", "XG3", "XG1"]
 CM_AMPLIFIERS = ["XCMB", "XCML"]
+# off in normal operation (en = 0), and measured as loads like the CM amplifiers
+CALIBRATION_CELLS = ["XCI", "XCMP"]
+LOADS = CM_AMPLIFIERS + CALIBRATION_CELLS
+NODES = [("bpp", "bpn"), ("lpp", "lpn")]
 
 # TANH FIT
 # twice the 80 mV peak that the HD3 row drives, a point every 5 mV
@@ -97,22 +102,44 @@ def read_real(log, name):
 
 # ---- FIXTURE ----
 
-def fixture(instance, cell, pins, volts):
+def load_nets(instance, nets):
+    """The two nets of the top that a fixture drives: for a calibration cell the filter node that
+    it loads, for every other cell its first two.
+    """
+    if instance not in CALIBRATION_CELLS:
+        return list(nets[:2])
+    found = [list(pair) for pair in NODES if all(net in nets for net in pair)]
+    if len(found) != 1:
+        raise sim.SimError(f"{instance} is wired to {len(found)} of the nodes {NODES}, not one")
+    return found[0]
+
+
+def input_pins(instance, pins, nets):
+    """The cell's pins on the nets of load_nets."""
+    return [pins[nets.index(net)] for net in load_nets(instance, nets)]
+
+
+def fixture(instance, cell, pins, volts, inputs=None):
     """Netlist lines of both copies of one cell, each pin held at its voltage in volts.
 
     Copy a: differential input from one source VD (dc sweep and ac 0.5) and a mirror E about the
     inputs' CM, outputs held by sources. Copy b: inputs held, outputs driven by ac 0.5 and
-    ac 0.5 180. A CM amplifier has only copy a, with its outp and outn as inputs. A voltage given
-    as a node's name is copied from that node of the filter by a controlled source, so the
-    fixture follows the filter's op without loading it.
+    ac 0.5 180. A load (CM amplifier or calibration cell) has only copy a, driven at inputs
+    (the first two pins unless given). Only pins get sources, so a node inside the cell that
+    floats in the filter floats here too. A voltage given as a node's name is copied from that
+    node of the filter by a controlled source, so the fixture follows the filter's op without
+    loading it.
     """
     name = instance.lower()
-    inputs, outputs = pins[:2], ([] if instance in CM_AMPLIFIERS else pins[2:4])
+    inputs = list(pins[:2] if inputs is None else inputs)
+    if len(inputs) != 2 or not all(pin in pins for pin in inputs):
+        raise sim.SimError(f"{instance}: inputs {inputs} are not two of its pins {pins}")
+    outputs = [] if instance in LOADS else pins[2:4]
     node = lambda copy, pin: "0" if pin == "vss" else f"{name}_{copy}_{pin}"
     lines = [f"* {instance} ({cell})",
              f"V{name}_a_d {node('a', inputs[0])} {name}_a_ci dc 0 ac 0.5",
              f"E{name}_a_m {name}_a_ci {node('a', inputs[1])} {node('a', inputs[0])} {name}_a_ci 1"]
-    for source, held in held_sources(instance, pins):
+    for source, held in held_sources(instance, pins, inputs):
         copy, pin = source.split("_")[1:3]
         plus = f"{name}_a_ci" if pin == "cm" else node(copy, pin)
         drive = ""
@@ -125,7 +152,7 @@ def fixture(instance, cell, pins, volts):
                       f"V{source[1:]} {plus} {source}_dc dc 0{drive}"]
         else:
             lines.append(f"V{source[1:]} {plus} 0 dc {sum(levels) / len(levels):.9g}{drive}")
-    for copy in ("a",) if instance in CM_AMPLIFIERS else ("a", "b"):
+    for copy in ("a",) if instance in LOADS else ("a", "b"):
         lines.append(f"X{name}_{copy} {' '.join(node(copy, p) for p in pins)} {cell}")
     if outputs:
         # (i(outp) - i(outn)) / 2 as a voltage, for .noise
@@ -140,7 +167,7 @@ def current_prints(instances):
     for instance, (cell, pins) in instances.items():
         name = instance.lower()
         lines += [f"print i(v{name}_a_d)", f"print i(e{name}_a_m)"]
-        if instance not in CM_AMPLIFIERS:
+        if instance not in LOADS:
             lines += [f"print i(v{name}_{copy}_{pin})" for copy in "ab" for pin in pins[2:4]]
     return lines
 
@@ -149,7 +176,7 @@ def fixture_analysis(instances):
     """Control lines: the ac point, then each transconductor's DC transfer and output noise."""
     lines = [".control", f"ac lin 1 {F_BLOCK:.0f} {F_BLOCK:.0f}", *current_prints(instances)]
     for instance, (cell, pins) in instances.items():
-        if instance in CM_AMPLIFIERS:
+        if instance in LOADS:
             continue
         name = instance.lower()
         lines += [f"dc v{name}_a_d {-SWEEP_HALF_V} {SWEEP_HALF_V} {SWEEP_STEP_V}",
@@ -242,7 +269,7 @@ def phase_error_deg(tau, gm, conductance, f=F_BLOCK):
 # ---- BLOCK RUN ----
 
 def parameters(log, folder, instances, temp_c=None):
-    """Model parameters of every transconductor and input capacitance of every CM amplifier.
+    """Model parameters of every transconductor, input capacitance and conductance of every load.
 
     Without temp_c only the ac point is read (no tanh range, no noise).
     """
@@ -255,7 +282,7 @@ def parameters(log, folder, instances, temp_c=None):
         into_n = read_complex(log, f"i(e{name}_a_m)")
         g_in, c_in = admittance(into_p - into_n, what=f"{instance} input admittance",
                                 negative_conductance=True)
-        if instance in CM_AMPLIFIERS:
+        if instance in LOADS:
             found[instance] = {"cin": c_in, "gin": g_in}
             continue
         y21 = 0.5 * (read_complex(log, f"i(v{name}_a_{pins[2]})") - read_complex(log, f"i(v{name}_a_{pins[3]})"))
@@ -280,7 +307,7 @@ def cells_in_place():
     top, _ = top_instances()
     ports = subckt_ports([netlist])
     chosen, wiring = {}, {}
-    for instance in TRANSCONDUCTORS + CM_AMPLIFIERS:
+    for instance in TRANSCONDUCTORS + LOADS:
         if instance not in top:
             raise sim.SimError(f"no instance {instance} in the top")
         cell, nets = top[instance]
@@ -302,7 +329,7 @@ def block_run(folder, volts, fc, qc):
     lines = []
     for instance, (cell, pins) in chosen.items():
         held = {p: volts[n] for p, n in zip(pins, wiring[instance]) if n != "vss"}
-        lines += fixture(instance, cell, pins, held)
+        lines += fixture(instance, cell, pins, held, input_pins(instance, pins, wiring[instance]))
     deck = "\n".join([f"Heiquad block runs at fc = {fc}, qc = {qc}", f".include {sim.env_path('SIGNOFF_HEADER')}",
                       f".include {sim.env_path('SIGNOFF_NETLIST')}", *lines, fixture_analysis(chosen), ".end", ""])
     log = sim.run(deck, folder, "blocks")
@@ -311,12 +338,12 @@ def block_run(folder, volts, fc, qc):
 
 # ---- BLOCK RUNS OVER THE CODES ----
 
-def held_sources(instance, pins):
+def held_sources(instance, pins, inputs=None):
     """(source, pins whose mean it holds) of every fixture source that carries a bias."""
     name = instance.lower()
-    inputs = pins[:2]
+    inputs = list(pins[:2] if inputs is None else inputs)
     found = [(f"v{name}_a_cm", inputs)]
-    for copy in ("a",) if instance in CM_AMPLIFIERS else ("a", "b"):
+    for copy in ("a",) if instance in LOADS else ("a", "b"):
         for pin in pins:
             if pin != "vss" and (copy == "b" or pin not in inputs):
                 found.append((f"v{name}_{copy}_{pin}", [pin]))
@@ -334,7 +361,7 @@ def swept_block_runs(folder, codes, name="codes"):
     lines = []
     for instance, (cell, pins) in chosen.items():
         nodes = {p: deck_node(n, ports) for p, n in zip(pins, wiring[instance]) if n != "vss"}
-        lines += fixture(instance, cell, pins, nodes)
+        lines += fixture(instance, cell, pins, nodes, input_pins(instance, pins, wiring[instance]))
     vdd = float(sim.env_value("SIGNOFF_VDD"))
     control = [".control"]
     for fc, qc in codes:

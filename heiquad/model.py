@@ -6,8 +6,6 @@ SIGNAL_NETS = {"inp", "inn", "bpp", "bpn", "lpp", "lpn"}
 PORTS = "inp inn bpp bpn lpp lpn vcm vss"
 CARD_KEYS = ["gm", "vlin", "tau", "gout", "cout", "cin", "fnoise"]
 LARGE_SIGNAL_KEYS = {"vlin", "fnoise"}
-# off in normal operation (en = 0), so the model leaves them out with their small load
-CALIBRATION_CELLS = {"hq_calinj", "hq_cmp"}
 
 
 def cards(parameters, tag=""):
@@ -29,8 +27,9 @@ def cards(parameters, tag=""):
 def netlist(parameters, tag="", without=()):
     """Subcircuit heiquad_model{tag}: the top with model cells, its capacitors and signal wire loads.
 
-    A CM amplifier enters only as its input capacitance a side, and the bias cell not at all:
-    the model is differential, and its CM is held at vcm by each cell's output conductance.
+    A load (CM amplifier or calibration cell) enters as its input capacitance a side to vss and
+    its input conductance a side to vcm, and the bias cell not at all: the model is
+    differential, and its CM is held at vcm by each cell's output conductance.
     Instances named in without are left out.
     """
     top, _ = blocks.top_instances()
@@ -40,23 +39,36 @@ def netlist(parameters, tag="", without=()):
             continue
         if instance in blocks.TRANSCONDUCTORS:
             lines.append(f"N{instance} {' '.join(nets[:4])} vcm m_{instance.lower()}{tag}")
-        elif instance in blocks.CM_AMPLIFIERS:
-            c_in = parameters[instance]["cin"]
-            lines += [f"C{instance}p {nets[0]} vss {c_in:.6g}", f"C{instance}n {nets[1]} vss {c_in:.6g}"]
+        elif instance in blocks.LOADS:
+            lines += load(instance, parameters.get(instance, {}), blocks.load_nets(instance, nets))
         elif cell == "hq_cint":
             lines.append(f"{instance} {' '.join(nets)} {cell}")
         elif cell == "cparasitic":
             if nets[0] in SIGNAL_NETS:
                 lines.append(f"{instance} {' '.join(nets)} cparasitic {wire_load(instance)}")
-        elif cell in CALIBRATION_CELLS:
-            continue
         elif instance != "XB":
             raise sim.SimError(f"the model has no place for {instance} ({cell})")
-    missing = [i for i in blocks.TRANSCONDUCTORS + blocks.CM_AMPLIFIERS if i not in top]
+    missing = [i for i in blocks.TRANSCONDUCTORS + blocks.LOADS if i not in top]
     if missing:
         raise sim.SimError(f"no instance {missing} in the top")
     lines.append(f".ends heiquad_model{tag}")
     return "\n".join(lines)
+
+
+def load(instance, values, pair):
+    """A load's lines: cin to vss and gin to vcm on each net of pair.
+
+    A CM amplifier's gin can be slightly negative (a degenerated pair's source capacitance), and
+    the resistor keeps that sign, so the model's node loss is what the block run measured.
+    """
+    if not {"cin", "gin"} <= set(values):
+        raise sim.SimError(f"{instance} has no input capacitance and conductance from the block run")
+    lines = []
+    for side, net in zip("pn", pair):
+        lines.append(f"C{instance}{side} {net} vss {values['cin']:.6g}")
+        if values["gin"] != 0:
+            lines.append(f"R{instance}{side} {net} vcm {1 / values['gin']:.6g}")
+    return lines
 
 
 def wire_load(instance):

@@ -146,11 +146,83 @@ def test_fixture_of_a_cm_amplifier_has_only_its_input_copy():
     assert not [line for line in lines if line.startswith("H")]
 
 
+CALINJ_PINS = ["inj", "injb", "en", "bpp", "bpn", "vtail", "vdd", "vss"]
+CALINJ_NETS = ["inj", "injb", "cal_en", "bpp", "bpn", "vtail", "vdd", "vss"]
+CMP_PINS = ["inp", "inn", "az", "clk", "en", "q", "vtail", "vdd", "vss"]
+CMP_NETS = ["lpp", "lpn", "az", "cmp_clk", "cal_en", "cmp_q", "vtail", "vdd", "vss"]
+
+
+def test_a_calibration_cell_is_driven_on_the_node_it_loads():
+    assert blocks.load_nets("XCI", CALINJ_NETS) == ["bpp", "bpn"]
+    assert blocks.input_pins("XCI", CALINJ_PINS, CALINJ_NETS) == ["bpp", "bpn"]
+    assert blocks.load_nets("XCMP", CMP_NETS) == ["lpp", "lpn"]
+    assert blocks.input_pins("XCMP", CMP_PINS, CMP_NETS) == ["inp", "inn"]
+    assert blocks.input_pins("XCML", ["outp", "outn", "vcm"], ["lpp", "lpn", "vcml"]) == ["outp", "outn"]
+
+
+def test_a_calibration_cell_on_the_other_side_keeps_the_node_order():
+    nets = ["lpn", "lpp", "az", "cmp_clk", "cal_en", "cmp_q", "vtail", "vdd", "vss"]
+    assert blocks.input_pins("XCMP", CMP_PINS, nets) == ["inn", "inp"]
+
+
+@pytest.mark.parametrize("nets", [
+    ["inj", "injb", "cal_en", "bpp", "lpn", "vtail", "vdd", "vss"],
+    ["bpp", "bpn", "cal_en", "lpp", "lpn", "vtail", "vdd", "vss"],
+])
+def test_a_calibration_cell_on_no_node_or_two_is_refused(nets):
+    with pytest.raises(sim.SimError):
+        blocks.load_nets("XCI", nets)
+
+
+def test_fixture_of_a_calibration_cell_drives_its_signal_pins_and_holds_the_rest():
+    volts = dict(zip(CALINJ_PINS[:-1], [0.0, 0.0, 0.0, 0.76, 0.76, 0.45, 1.2]))
+    lines = blocks.fixture("XCI", "hq_calinj", CALINJ_PINS, volts, ["bpp", "bpn"])
+    assert "Vxci_a_d xci_a_bpp xci_a_ci dc 0 ac 0.5" in lines
+    assert "Exci_a_m xci_a_ci xci_a_bpn xci_a_bpp xci_a_ci 1" in lines
+    assert "Vxci_a_cm xci_a_ci 0 dc 0.76" in lines
+    assert "Vxci_a_en xci_a_en 0 dc 0" in lines
+    assert "Vxci_a_vtail xci_a_vtail 0 dc 0.45" in lines
+    assert "Xxci_a xci_a_inj xci_a_injb xci_a_en xci_a_bpp xci_a_bpn xci_a_vtail xci_a_vdd 0 hq_calinj" in lines
+    assert not [line for line in lines if "_b_" in line or line.startswith("H")]
+    # a source on every pin but vss and the driven pair, and on nothing else
+    held = sorted(line.split()[1] for line in lines if line.startswith("V") and "_a_d " not in line)
+    assert held == sorted(f"xci_a_{pin}" for pin in ["ci", "inj", "injb", "en", "vtail", "vdd"])
+
+
+def test_fixture_refuses_inputs_that_are_not_its_pins():
+    volts = dict(zip(CMP_PINS[:-1], [0.6] * 8))
+    with pytest.raises(sim.SimError):
+        blocks.fixture("XCMP", "hq_cmp", CMP_PINS, volts, ["lpp", "lpn"])
+
+
+def load_log(instance, y_side):
+    """ngspice's currents of a load with admittance y_side a side, at +0.5 and -0.5."""
+    name = instance.lower()
+    current = -0.5 * y_side
+    return (f"i(v{name}_a_d) = {current.real:.9e},{current.imag:.9e}\n"
+            f"i(e{name}_a_m) = {current.real:.9e},{current.imag:.9e}\n")
+
+
+def test_a_load_gives_its_capacitance_and_conductance_a_side():
+    y_side = 0.78e-9 + 1j * W * 41.4e-15
+    found = blocks.parameters(load_log("XCMP", y_side), None, {"XCMP": ("hq_cmp", CMP_PINS)})
+    assert found["XCMP"]["cin"] == pytest.approx(41.4e-15, rel=1e-6)
+    assert found["XCMP"]["gin"] == pytest.approx(0.78e-9, rel=1e-6)
+
+
+def test_a_load_whose_currents_are_swapped_or_missing_is_refused():
+    with pytest.raises(MeasureError):
+        blocks.parameters(load_log("XCMP", -(0.78e-9 + 1j * W * 41.4e-15)), None, {"XCMP": ("hq_cmp", CMP_PINS)})
+    with pytest.raises(sim.SimError):
+        blocks.parameters(load_log("XCMP", 1j * W * 41.4e-15), None, {"XCI": ("hq_calinj", CALINJ_PINS)})
+
+
 def parameters_of_every_cell():
     cell = {"gm": 50e-6, "vlin": 0.26, "tau": 1.6e-10, "gout": 9e-7, "cout": 1e-13, "cin": 8e-15,
             "fnoise": 3.9, "gin": 0.0}
     found = {instance: dict(cell) for instance in blocks.TRANSCONDUCTORS}
     found |= {instance: {"cin": 1.5e-14, "gin": 0.0} for instance in blocks.CM_AMPLIFIERS}
+    found |= {"XCI": {"cin": 0.9e-15, "gin": 2e-12}, "XCMP": {"cin": 41.4e-15, "gin": 0.8e-9}}
     return found
 
 
@@ -163,6 +235,31 @@ def test_model_netlist_replaces_the_cells_and_keeps_the_capacitors():
     assert "Xw1 bpp vss cparasitic c=20f" in lines
     assert not [line for line in lines if "vtail" in line or line.startswith("XB ")]
     assert "CXCMBp bpp vss 1.5e-14" in lines
+    assert not [line for line in lines if line.startswith(("RXCMB", "RXCML"))]
+
+
+def test_model_netlist_puts_the_calibration_cells_on_their_nodes():
+    lines = model.netlist(parameters_of_every_cell()).splitlines()
+    assert "CXCIp bpp vss 9e-16" in lines and "CXCIn bpn vss 9e-16" in lines
+    assert "RXCIp bpp vcm 5e+11" in lines
+    assert "CXCMPp lpp vss 4.14e-14" in lines and "CXCMPn lpn vss 4.14e-14" in lines
+    assert "RXCMPp lpp vcm 1.25e+09" in lines and "RXCMPn lpn vcm 1.25e+09" in lines
+
+
+def test_model_load_keeps_a_negative_conductance_and_omits_none():
+    assert model.load("XCMB", {"cin": 1.5e-14, "gin": -6e-11}, ["bpp", "bpn"])[1] == "RXCMBp bpp vcm -1.66667e+10"
+    assert len(model.load("XCMB", {"cin": 1.5e-14, "gin": 0.0}, ["bpp", "bpn"])) == 2
+
+
+def test_model_netlist_refuses_a_load_without_its_block_run():
+    parameters = parameters_of_every_cell()
+    del parameters["XCMP"]
+    with pytest.raises(sim.SimError):
+        model.netlist(parameters)
+    parameters = parameters_of_every_cell()
+    del parameters["XCI"]["gin"]
+    with pytest.raises(sim.SimError):
+        model.netlist(parameters)
 
 
 def test_model_cards_carry_every_parameter():
