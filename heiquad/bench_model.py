@@ -10,6 +10,11 @@ set wr_vecnames
 wrdata {name}.txt hbp hlp"""
 RESPONSE = "{op}\n{sweep}\n" + WRITE_RESPONSE
 
+# NODE LOSS
+# (outputs, inputs) on each node; XG3's Gm3 damps BP on purpose and is no loss
+BP_CELLS = (["XGin", "XG4", "XG2", "XG3"], ["XG1", "XG3", "XCMB", "XCI"])
+LP_CELLS = (["XG1"], ["XG2", "XCML", "XCMP"])
+
 
 def transistor_run(folder, fc, qc):
     """The transistor filter at one code: its figures and the op voltage of every block's nets."""
@@ -72,9 +77,8 @@ def main():
     modelled = model_run(folder, parameters, volts["vcm"])
 
     # INTEGRATOR PHASE ERRORS
-    # BP: XG2 into BP, loss of every cell on BP but XG3's Gm3, which damps on purpose
-    loss_bp = node_loss(parameters, ["XGin", "XG4", "XG2", "XG3"], ["XG1", "XG3", "XCMB", "XCI"])
-    loss_lp = node_loss(parameters, ["XG1"], ["XG2", "XCML", "XCMP"])
+    loss_bp = node_loss(parameters, *BP_CELLS)
+    loss_lp = node_loss(parameters, *LP_CELLS)
     phase_bp = blocks.phase_error_deg(parameters["XG2"]["tau"], parameters["XG2"]["gm"], loss_bp)
     phase_lp = blocks.phase_error_deg(parameters["XG1"]["tau"], parameters["XG1"]["gm"], loss_lp)
 

@@ -103,6 +103,18 @@ def test_node_loss_counts_a_side_half():
     assert bench_model.node_loss(parameters, ["A", "B"], ["B"]) == pytest.approx(1.7e-6)
 
 
+def test_node_loss_takes_every_cell_on_its_node():
+    top, _ = blocks.top_instances()
+    for instance in blocks.TRANSCONDUCTORS + blocks.LOADS:
+        nets = top[instance][1]
+        inputs = blocks.load_nets(instance, nets)
+        assert (instance in bench_model.BP_CELLS[1]) == (inputs == ["bpp", "bpn"]), instance
+        assert (instance in bench_model.LP_CELLS[1]) == (inputs == ["lpp", "lpn"]), instance
+        if instance in blocks.TRANSCONDUCTORS:
+            assert (instance in bench_model.BP_CELLS[0]) == (set(nets[2:4]) == {"bpp", "bpn"}), instance
+            assert (instance in bench_model.LP_CELLS[0]) == (set(nets[2:4]) == {"lpp", "lpn"}), instance
+
+
 # ---- SIMULATOR OUTPUT ----
 
 def test_read_op_takes_each_node_once():
