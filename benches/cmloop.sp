@@ -31,6 +31,8 @@ set wr_vecnames
 * One file for each case, loop and injection. amp_side and load_side are the voltages on
 * either side of the break, or the currents towards the loads, and heiquad.post takes
 * -amp_side/load_side of each as tv and ti.
+* The sweeps start at 100 kHz, where every loop still has a gain of 15 or more, on the
+* same 50 points a decade as from 1 kHz.
 foreach code 0 fc_typ 127
  foreach qcode 0 qc_typ 15
   foreach load 0 250f
@@ -41,13 +43,13 @@ foreach code 0 fc_typ 127
 
     * BP LOOP
     alter vbinj acmag=1
-    ac dec 50 1k 1G
+    ac dec 50 100k 1G
     let amp_side = v(cbamp)
     let load_side = v(cbload)
     wrdata cmloop_{$code}_{$qcode}_{$load}_bp_v.txt amp_side load_side
     alter vbinj acmag=0
     alter ibinj acmag=1
-    ac dec 50 1k 1G
+    ac dec 50 100k 1G
     let amp_side = -i(vbinj)
     let load_side = (v(cbmid) - v(cbload))/1e-3
     wrdata cmloop_{$code}_{$qcode}_{$load}_bp_i.txt amp_side load_side
@@ -55,13 +57,13 @@ foreach code 0 fc_typ 127
 
     * LP LOOP
     alter vlinj acmag=1
-    ac dec 50 1k 1G
+    ac dec 50 100k 1G
     let amp_side = v(clamp)
     let load_side = v(clload)
     wrdata cmloop_{$code}_{$qcode}_{$load}_lp_v.txt amp_side load_side
     alter vlinj acmag=0
     alter ilinj acmag=1
-    ac dec 50 1k 1G
+    ac dec 50 100k 1G
     let amp_side = -i(vlinj)
     let load_side = (v(clmid) - v(clload))/1e-3
     wrdata cmloop_{$code}_{$qcode}_{$load}_lp_i.txt amp_side load_side

@@ -12,7 +12,9 @@ Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc
 * windows ring even in a circuit without mismatch, which converts neither mode into the other.
 * The differential part is on the source, the common-mode part a current of one sign into
 * every output.
-.param kick1=12u kick2=24u kick_len=50n kick_edge=1n
+* The transient starts from the operating point, where every node already sits within 0.1 uV of
+* its level 12 us later, so the first kick comes after 4 us.
+.param kick1=4u kick2=16u kick_len=50n kick_edge=1n
 .param kick1_v=25m kick1_i=1u kick2_v=5m kick2_i=2u
 Vsp srcp vcm dc 0 ac 0.5 pwl(0 0 {kick1} 0 {kick1+kick_edge} {kick1_v} {kick1+kick_len} {kick1_v}
 + {kick1+kick_len+kick_edge} 0 {kick2} 0 {kick2+kick_edge} {kick2_v} {kick2+kick_len} {kick2_v}
@@ -49,7 +51,7 @@ wrdata mc_ac.txt hbp hlp
 * 0.2%, and a run whose CM loop rings (the planted fault) took 0.7 of the time.
 save v(srcp) v(srcn) v(bpp) v(bpn) v(lpp) v(lpn)
 option reltol=1e-3
-tran 2n 35.5u 0 10n
+tran 2n 27.5u 0 10n
 wrdata mc_tran.txt v(srcp) v(srcn) v(bpp) v(bpn) v(lpp) v(lpn)
 .endc
 .end

@@ -20,8 +20,8 @@ CMLOOP_LOOPS = ["bp", "lp"]
 KICK_THRESHOLD = 1e-3  # differential source above this marks a kick (V)
 KICK_COUNT = 2
 TIME_TOLERANCE = 1e-9  # rounding of the simulator's time points (s)
-SETTLE_BEFORE_KICK = 12e-6
-OFFSET_WINDOW = (8e-6, 11.5e-6)  # settled, before the first kick
+SETTLE_BEFORE_KICK = 4e-6
+OFFSET_WINDOW = (1.5e-6, 3.5e-6)  # settled, before the first kick
 EARLY = (0.5e-6, 2.5e-6)
 LATE = (9e-6, 11e-6)
 

@@ -116,7 +116,7 @@ def test_tunerange_peak_outside_the_sweep(tmp_path, monkeypatch, capsys):
 
 # ---------------------------------------------------------------- MC
 
-KICKS = (12e-6, 24e-6)
+KICKS = (4e-6, 16e-6)
 F_RING = 2.0e6
 
 
@@ -125,7 +125,7 @@ def ring(t, kick, tau, amplitude, f=F_RING):
     return np.where(t > kick, amplitude * np.exp(-after / tau) * np.sin(2 * np.pi * f * after), 0.0)
 
 
-def write_mc(folder, taus, t_stop=35e-6, kicks=KICKS, quiet=None):
+def write_mc(folder, taus, t_stop=27e-6, kicks=KICKS, quiet=None):
     """AC and transient files of the mc deck.
 
     taus: {(kick index, signal): decay time constant}; every ring is 2 mV (differential) or
@@ -194,22 +194,22 @@ def test_mc_steady_cm_oscillation(tmp_path, monkeypatch, capsys):
 
 def test_mc_window_without_ring_fails(tmp_path, monkeypatch, capsys):
     write_mc(tmp_path, {}, quiet=(0, "lp_cm"))
-    failed(*run_post("mc", tmp_path, monkeypatch, capsys), "lp_cm after the kick at 12.000 us")
+    failed(*run_post("mc", tmp_path, monkeypatch, capsys), "lp_cm after the kick at 4.000 us")
 
 
 def test_mc_one_kick_fails(tmp_path, monkeypatch, capsys):
-    write_mc(tmp_path, {}, kicks=(12e-6,))
+    write_mc(tmp_path, {}, kicks=(4e-6,))
     failed(*run_post("mc", tmp_path, monkeypatch, capsys), "found 1 kicks")
 
 
 def test_mc_short_run_fails(tmp_path, monkeypatch, capsys):
-    write_mc(tmp_path, {}, t_stop=33e-6)
+    write_mc(tmp_path, {}, t_stop=25e-6)
     failed(*run_post("mc", tmp_path, monkeypatch, capsys), "late window needs")
 
 
 def test_mc_kick_too_early_fails(tmp_path, monkeypatch, capsys):
-    write_mc(tmp_path, {}, kicks=(8e-6, 20e-6), t_stop=31e-6)
-    failed(*run_post("mc", tmp_path, monkeypatch, capsys), "before 12 us of settling")
+    write_mc(tmp_path, {}, kicks=(3e-6, 15e-6), t_stop=27e-6)
+    failed(*run_post("mc", tmp_path, monkeypatch, capsys), "before 4 us of settling")
 
 
 def test_mc_missing_and_garbled(tmp_path, monkeypatch, capsys):
