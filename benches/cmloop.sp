@@ -31,7 +31,7 @@ set wr_vecnames
 * One file for each case, loop and injection. amp_side and load_side are the voltages on
 * either side of the break, or the currents towards the loads, and heiquad.post takes
 * -amp_side/load_side of each as tv and ti.
-* The sweeps start at 100 kHz, where every loop still has a gain of 15 or more, on the
+* The sweeps start at 100 kHz, where every loop still has a gain of 12 or more (tt), on the
 * same 50 points a decade as from 1 kHz.
 foreach code 0 fc_typ 127
  foreach qcode 0 qc_typ 15
