@@ -1,4 +1,5 @@
-hq_cmp decision offset, input load, decision delay and supply current
+hq_cmp decision offset, decision delay and supply current
+.include $ROOT/benches/cmp_itail.inc
 .include $ROOT/benches/cmp.inc
 
 * STEPS
@@ -15,21 +16,6 @@ Bstep st 0 v = v(win) * ((floor(time/{per}) == 2) ? -{big} : (floor(time/{per}) 
 .control
 set wr_singlescale
 set wr_vecnames
-
-* INPUT LOAD
-* differential capacitance at 2 MHz (charge over the voltage between inp and inn), with en = 1
-* and az = 1, then with en = 0
-ac lin 1 2meg 2meg
-let c_on = imag((i(vmp) - i(vmn)) / 2 / (v(inp) - v(inn))) / (2 * pi * 2meg)
-alter ven dc = 0
-ac lin 1 2meg 2meg
-let c_off = imag((i(vmp) - i(vmn)) / 2 / (v(inp) - v(inn))) / (2 * pi * 2meg)
-let cin_on_ff = ac1.c_on * 1e15
-let cin_off_ff = c_off * 1e15
-let load_ff = abs(cin_on_ff - cin_off_ff)
-print cin_on_ff cin_off_ff load_ff
-
-* DECISIONS
 save v(q) v(clk) v(st) v(vdd) i(vsup)
 * At most 1 ns a step: with 2 ns one mismatch sample at ff_hot stopped on 'timestep too small'
 * as the latch fired.

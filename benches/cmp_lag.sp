@@ -1,4 +1,5 @@
 hq_cmp sampling instant against the latch clock
+.include $ROOT/benches/cmp_itail.inc
 .include $ROOT/benches/cmp.inc
 
 * STEPS

@@ -215,3 +215,204 @@ def test_without_signoff_dir_fails(monkeypatch, capsys):
 def test_unknown_bench_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cmp.main(["nobench"]) == 2
+
+
+# FUNDAMENTAL
+
+OMEGA = 2 * np.pi / PERIOD
+
+
+def uneven_axis(start, stop):
+    """A time axis with uneven steps, as the simulator's, from start to stop."""
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.2e-9, 1.0e-9, int(2 * (stop - start) / 0.6e-9))
+    t = start + np.concatenate([[0.0], np.cumsum(steps)])
+    return np.concatenate([t[t < stop - 0.1e-9], [stop]])
+
+
+def test_fundamental_known_phasor():
+    t = uneven_axis(0.0, 1.5e-6)
+    x = 0.2 + 3e-3 * np.cos(OMEGA * t + 0.4) + 2e-3 * np.cos(2 * OMEGA * t - 1.0)
+    found = cmp.fundamental(t, x, 0.5e-6, 1.5e-6)
+    assert abs(found - 3e-3 * np.exp(0.4j)) < 2e-6
+
+
+def test_fundamental_keeps_a_narrow_spike():
+    t = np.sort(np.concatenate([uneven_axis(0.0, 1.0e-6), [700e-9 - 1e-12, 700e-9, 700e-9 + 1e-12]]))
+    x = np.where(np.abs(t - 700e-9) < 0.5e-12, 1.0, 0.0)  # a triangle of 1 V x 1 ps
+    expected = 2 / 500e-9 * 1e-12 * np.exp(-1j * OMEGA * 700e-9)
+    assert abs(cmp.fundamental(t, x, 500e-9, 1.0e-6) - expected) < 1e-3 * abs(expected)
+
+
+def test_fundamental_refuses_a_part_period():
+    t = uneven_axis(0.0, 1.5e-6)
+    with pytest.raises(MeasureError, match="whole number"):
+        cmp.fundamental(t, np.cos(OMEGA * t), 0.5e-6, 1.25e-6)
+
+
+def test_fundamental_refuses_a_window_beyond_the_record():
+    t = uneven_axis(0.0, 1.2e-6)
+    with pytest.raises(MeasureError, match="ends"):
+        cmp.fundamental(t, np.cos(OMEGA * t), 0.5e-6, 1.5e-6)
+
+
+def test_fundamental_refuses_garbled_input():
+    t = uneven_axis(0.0, 1.5e-6)
+    x = np.cos(OMEGA * t)
+    x[100] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        cmp.fundamental(t, x, 0.5e-6, 1.5e-6)
+    with pytest.raises(MeasureError, match="rise"):
+        cmp.fundamental(t[::-1], np.cos(OMEGA * t), 0.5e-6, 1.5e-6)
+
+
+# LOAD RECORDS
+
+LOAD_NAMES = ["v(inp)", "v(inn)", "i(vmp)", "i(vmn)", "v(vdd)"]
+
+
+def load_record(path, farads, siemens, amplitude, kick=0.0):
+    """A load run: a differential sine on the pins and the current of a capacitance and a
+    conductance between them, plus a current spike every period that does not follow the signal."""
+    t = np.unique(np.round(np.concatenate([uneven_axis(0.0, 2.0e-6), PERIOD * np.arange(4) + 125e-9]), 15))
+    phase = OMEGA * (t - PERIOD / 4)
+    volts = amplitude * np.sin(phase)
+    amps = farads * amplitude * OMEGA * np.cos(phase) + siemens * volts  # into a differential load
+    amps = amps + kick * np.isin(t, np.round(PERIOD * np.arange(4) + 125e-9, 15))
+    inp, inn = 0.3 + 0.015 + volts / 2, 0.3 - 0.015 - volts / 2
+    # the cell's differential current is half of i(vmp) - i(vmn)
+    lines = [" time " + " ".join(LOAD_NAMES)]
+    lines += [f" {a: .12e} {b: .9e} {c: .9e} {d: .9e} {e: .9e} {VDD: .6e}"
+              for a, b, c, d, e in zip(t, inp, inn, amps, -amps)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def load_records(folder, clocked, off, kick=0.0):
+    for state, (farads, siemens) in (("on", clocked), ("off", off)):
+        for sign, amplitude in (("pos", 30e-3), ("neg", -30e-3)):
+            load_record(folder / f"cmp_load_{state}_{sign}.txt", farads, siemens, amplitude, kick)
+
+
+def test_load_known_capacitances(tmp_path, monkeypatch, capsys):
+    load_records(tmp_path, clocked=(5.5e-15, 13e-9), off=(1.5e-15, 0.0), kick=1e-6)
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="load")
+    assert code == 0, err
+    change = abs(4.0e-15 + 13e-9 / OMEGA / 1j) * 1e15
+    assert found == pytest.approx({"cin_clocked_ff": 5.5, "cin_off_ff": 1.5, "load_change_ff": change}, abs=0.01)
+
+
+def test_load_change_in_both_orders(tmp_path, monkeypatch, capsys):
+    load_records(tmp_path, clocked=(2.0e-15, 0.0), off=(9.0e-15, 0.0))
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="load")
+    assert code == 0, err
+    assert found["load_change_ff"] == pytest.approx(7.0, abs=0.01)
+    assert found["cin_off_ff"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_load_needs_both_signs(tmp_path, monkeypatch, capsys):
+    load_records(tmp_path, clocked=(5.5e-15, 0.0), off=(1.5e-15, 0.0))
+    load_record(tmp_path / "cmp_load_off_neg.txt", 1.5e-15, 0.0, 30e-3)
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="load")
+    assert code == 1 and not found
+    assert "differ" in err
+
+
+def test_load_missing_run_fails(tmp_path, monkeypatch, capsys):
+    load_records(tmp_path, clocked=(5.5e-15, 0.0), off=(1.5e-15, 0.0))
+    (tmp_path / "cmp_load_on_neg.txt").unlink()
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="load")
+    assert code == 1 and not found
+    assert "cmp_load_on_neg.txt" in err
+
+
+def test_load_garbled_run_fails(tmp_path, monkeypatch, capsys):
+    load_records(tmp_path, clocked=(5.5e-15, 0.0), off=(1.5e-15, 0.0))
+    path = tmp_path / "cmp_load_off_pos.txt"
+    path.write_text(path.read_text().replace("i(vmn)", "i(vmx)"))
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="load")
+    assert code == 1 and not found
+
+
+# RESET RECORDS
+
+def reset_record(path, leftovers=None, dip=(-0.02, 1.3e-6), early_dip=-0.2, overdrive=None,
+                 decisions=(0, 0, 1, 0, 1)):
+    """A reset run of five periods: az high on [0, 125 ns) of each, q after each clk edge as given,
+    g3's differential constant through each period, the tails' margin 0.1 V but for a dip of
+    dip[0] V at dip[1] s and one of early_dip V at 300 ns, before the cell is on, and each
+    switch's Vgs - Vth constant."""
+    leftovers = leftovers or {2: 0.08e-3, 3: -0.03e-3, 4: 0.05e-3}
+    overdrive = overdrive or {}
+    edges = [k * PERIOD + x for k in range(5) for x in (0.0, 0.5e-9, 125e-9, 125.5e-9, 375e-9, 376e-9)]
+    t = np.unique(np.round(np.concatenate([np.arange(0.0, 2.5e-6 + 0.5e-9, 1e-9), edges, [dip[1], 300e-9]]), 15))
+    phase = t - np.floor(t / PERIOD) * PERIOD
+    period = np.floor(t / PERIOD + 1e-9).astype(int)
+    az = np.interp(phase, [0, 0.5e-9, 125e-9, 125.5e-9, PERIOD], [0, VDD, VDD, 0, 0])
+    steps = np.where(period % 2 == 1, 10e-3, -10e-3) * ((phase > 255e-9) & (phase < 445e-9))
+    q = np.array([VDD * decisions[min(k, 4)] if p > 377e-9 else VDD * decisions[max(k - 1, 0)]
+                  for k, p in zip(period, phase)])
+    differential = np.array([leftovers.get(min(k, 4), 0.0) for k in period])
+    columns = {"v(q)": q, "v(az)": az, "v(st)": steps, "v(vdd)": np.full_like(t, VDD),
+               "v(xdut.g3a)": 0.6 + differential / 2, "v(xdut.g3b)": 0.6 - differential / 2}
+    margin = 0.1 + np.where(np.isclose(t, dip[1], rtol=0, atol=1e-15), dip[0] - 0.1, 0.0)
+    margin += np.where(np.isclose(t, 300e-9, rtol=0, atol=1e-15), early_dip - 0.1, 0.0)
+    for name in cmp.TAILS:
+        sign = -1.0 if name == "xm2t" else 1.0  # magnitudes are taken
+        columns[cmp.device(name, "vds")] = sign * (0.3 + margin)
+        columns[cmp.device(name, "vdss")] = sign * np.full_like(t, 0.3)
+    for position, names in cmp.SWITCHES.items():
+        for k, name in enumerate(names):
+            od = overdrive.get(name, 0.4 - 0.1 * k)
+            columns[cmp.device(name, "vgs")] = np.full_like(t, 0.5 + od)
+            columns[cmp.device(name, "vth")] = np.full_like(t, 0.5)
+    names = list(columns)
+    lines = [" time " + " ".join(names)]
+    lines += [" " + " ".join(f"{v: .10e}" for v in row) for row in zip(t, *(columns[n] for n in names))]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_reset_known_figures(tmp_path, monkeypatch, capsys):
+    reset_record(tmp_path / "cmp_reset.txt", overdrive={"xs3a": -0.06, "xs3c": 0.17, "xs2b": 0.21})
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="reset")
+    assert code == 0, err
+    assert found == pytest.approx({"leftover_mv": 0.08, "tail_margin_mv": -20.0, "switch_od_mv": 170.0}, abs=1e-3)
+
+
+def test_reset_worst_in_both_orders(tmp_path, monkeypatch, capsys):
+    reset_record(tmp_path / "cmp_reset.txt", leftovers={2: 0.01e-3, 3: 0.02e-3, 4: -0.09e-3},
+                 overdrive={"xs3a": 0.3, "xs3c": 0.1, "xl10": 0.25, "xs1a": 0.26})
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="reset")
+    assert code == 0, err
+    assert found == pytest.approx({"leftover_mv": 0.09, "tail_margin_mv": -20.0, "switch_od_mv": 250.0}, abs=1e-3)
+
+
+def test_reset_margin_is_the_dip_after_the_cell_is_on(tmp_path, monkeypatch, capsys):
+    reset_record(tmp_path / "cmp_reset.txt", dip=(0.035, 2.2e-6))
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="reset")
+    assert code == 0, err
+    assert found["tail_margin_mv"] == pytest.approx(35.0, abs=1e-3)
+
+
+def test_reset_needs_alternating_decisions(tmp_path, monkeypatch, capsys):
+    reset_record(tmp_path / "cmp_reset.txt", decisions=(0, 0, 0, 0, 1))
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="reset")
+    assert code == 1 and not found
+    assert "decisions of periods 1 to 3" in err
+
+
+def test_reset_missing_switch_fails(tmp_path, monkeypatch, capsys):
+    reset_record(tmp_path / "cmp_reset.txt")
+    path = tmp_path / "cmp_reset.txt"
+    path.write_text(path.read_text().replace("xs3d", "xs3x"))
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="reset")
+    assert code == 1 and not found
+    assert "xs3d" in err
+
+
+def test_reset_short_record_fails(tmp_path, monkeypatch, capsys):
+    reset_record(tmp_path / "cmp_reset.txt")
+    path = tmp_path / "cmp_reset.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1500]) + "\n")
+    code, found, err = run(tmp_path, monkeypatch, capsys, bench="reset")
+    assert code == 1 and not found
