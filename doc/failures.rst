@@ -330,7 +330,8 @@ Comparator: input offset storage and the latch
   and the latch alone gave 0.58 mV of input-referred sigma (8 dies, tt). They are now reset to
   vdd less one PMOS Vsg, with 2/0.3 um cross pairs: 0.20 mV.
 - An NMOS switch could not pass that reset level (about vdd - 0.5 V), so the latch inputs floated
-  and 4 of 8 dies decided 0 on a -10 mV step. The latch-input switches are PMOS.
+  and 4 of 8 dies decided 0 on a -10 mV step. The latch-input switches became PMOS, which in
+  turn fail at ss_cold (next section).
 - One ff_hot die stopped on "timestep too small" as the latch fired with 2 ns steps; the cell's
   bench steps at 1 ns at most.
 - A planted fault with both zeroing switches held open could not be caught: the off switches'
@@ -338,19 +339,69 @@ Comparator: input offset storage and the latch
 - The next planted fault held only inn's zeroing switch open. In the CI run of 62977a2 its
   ff_hot run stopped on "timestep too small" at vtail 1.88 us in, with g1b floating, and a run
   that gives no value is no catch, so faults failed (a 2 pF capacitor on the bench's vtail did
-  not help). The planted fault now draws that switch twice as wide as its partner, which leaves
+  not help). The planted fault then drew that switch twice as wide as its partner, which leaves
   every node driven: -3.05 mV at tt, -2.25 mV at ss_cold and -4.05 mV at ff_hot against the
   row's +-0.6 mV (signoff sim cmp on a patched copy, schematic).
+- With the coupling capacitors at 24 fF the same fault moved the offset past the staircase's
+  -5 mV at tt, and a run without a value is no catch. The planted switch is now a third wider
+  than its partner (0.2 um): -1.7 mV at tt, -1.3 mV at ss_cold and -2.3 mV at ff_hot (signoff
+  sim cmp on a patched copy, schematic).
+
+Comparator: latch-input reset and stage tails at ss_cold
+--------------------------------------------------------
+
+The review found two faults that only the corners with vtail from hq_bias show. The figures
+below come from the cmp_reset bench (hq_cmp alone, schematic, vtail from hq_bias at the code).
+
+- The latch-input reset switches XS3a and XS3b were PMOS alone. At ss_cold vl sits 0.42 to
+  0.56 V above vss, under their 0.62 V of threshold, so they never turned on: g3 floated and
+  crept down (0.553 to 0.493 V over the first six periods at fc 127), and the review saw 1.06 mV
+  of each decision's kickback left on it. An NMOS of 0.15 x 0.13 um would have 0.58 V of threshold
+  with vl on its source. Each reset is now a transmission gate whose NMOS is long for its lower
+  threshold. At ss_cold and fc 0 the NMOS had 0.13 V of overdrive at 0.15 x 1 um, 0.15 V at
+  0.15 x 2 um and 0.17 V at 0.3 x 4 um, which was kept. g3's leftover at the end of az is now
+  under 0.001 mV at every corner and code.
+- The preamplifier's tails left saturation at ss_cold above about fc 60. Their source is vb plus
+  the pair's Vsg (0.38 + 0.61 V at fc 127), which left 0.082 V across a tail against 0.172 V of
+  Vdsat. The zeroing switches to vb had only 0.12 V of overdrive there. What was tried at ss_cold,
+  fc 127:
+
+  - a vb diode of 16/4 um at 1/8 of the mirror diode's current: vb 0.26 V and the tails 5 mV
+    in saturation, but vb 0.065 V at ff_hot and fc 0;
+  - the tails 40 um wide (still 5 times the mirror diode) with a vb diode of 8/4 um at 1/8 of
+    the diode's current: 14 mV;
+  - the tails 60 um wide with the 8/4 um diode at 1/12 of the diode's current: 39 mV, with vb
+    between 0.07 V (ff_hot, fc 0) and 0.27 V (ss_cold, fc 127). This was kept. The zeroing
+    switches now have 0.24 V of overdrive or more.
+
+  A vb of 0.07 V leaves the off zeroing switches at a Vgs of only -0.07 V while g1 holds its
+  sample, so their subthreshold leakage is higher at ff_hot and fc 0 than before. We estimate it
+  at well under 0.1 mV of error over half a period, but no bench measures it with the signal
+  moving.
 
 Comparator load on LP
 ---------------------
 
-hq_cmp's coupling capacitors put 20 fF differential on LP in every mode (0.5% of C1). At a fixed
-code (tt, fc 32) fp moves by -0.245%, Q by -0.23% and the LP gain by -0.02 dB against an empty
-cell, over the plan's 0.1% for the calibration cells in normal operation. The trim and the
-calibration find the code with this load in place and every locked row is judged with it, so no
-row moves out of its limits, but the coupling capacitors must shrink (with the preamplifier's
-gain raised to keep the offset) before the budget holds.
+hq_cmp's coupling capacitors were 40 fF a side, and with en = 0 the zeroing switches held g1 at
+vss, so LP carried 20.7 fF differential in normal use. With the clocks running g1 floats for 3T/4
+of each period and LP saw 7.9 fF and 21 nS, 12.9 fF less (tt, cmp_load bench on the old cell).
+The fp code found with the clocks running was thus used with another load, and against an empty
+cell the held load moved fp by -0.245%, Q by -0.23% and the LP gain by -0.02 dB at tt, fc 32,
+over the plan's 0.1% for the calibration cells in normal operation. tune_high read 2.797 MHz.
+
+- Coupling capacitors of 12 fF with g1 held as before gave 6.1 fF with en = 0 and a change of
+  2.7 fF at tt, but the offset's sigma rose from 0.31 to 0.58 mV (20 dies, tt) against the row's
+  0.6 mV, because the zeroing switches' charge mismatch lands on a third of the capacitance.
+- The capacitors are now 24 fF and g1 floats with en = 0 as in the open phase (XS1a and XS1b are
+  driven by azs = az and en). At tt LP sees 1.47 fF with en = 0 and 5.49 fF and 13.3 nS with the
+  clocks running, a change of 4.2 fF, and the sigma is 0.39 mV. Against an empty cell, fp moves
+  by -0.015%, Q by -0.017% and the LP gain by -0.002 dB (response bench at tt, fc 32, extracted
+  core), and tune_high reads 2.804 MHz.
+- With en = 0, g1 keeps what the last az left and then drifts through leakage. In a 40 us run of
+  the cell alone with 200 mV differential at 2 MHz on its pins, g1's mean moved from 88 to 86 mV
+  at tt and from 84 to 40 mV at ff_hot, while it swung about 87 mV either side. The off switch
+  starts to conduct as g1 swings below vss, so the node settles just above that. HD3 at tt is
+  -57.6 dBc against -57.7 dBc with the old cell (dist bench, extracted core).
 
 CI time
 -------
