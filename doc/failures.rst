@@ -402,10 +402,11 @@ over the plan's 0.1% for the calibration cells in normal operation. tune_high re
   at tt and from 84 to 40 mV at ff_hot, while it swung about 87 mV either side. The off switch
   starts to conduct as g1 swings below vss, so the node settles just above that. HD3 at tt is
   -57.6 dBc against the README's -57.7 dBc with the old cell (dist bench, extracted core).
-- The cal bench with this cell (one die a corner, extracted core) makes no wrong decision and
-  finds fp at 2.014, 2.005 and 2.016 MHz at tt, ss_cold and ff_hot. Its fp shift between en = 1
-  with az held high and en = 0 reads 0.15% at every corner, because that state holds g1 and so
-  puts 12 fF differential on LP, while with the clocks running g1 is held for only T/4.
+- The cal bench with this cell (extracted core) makes no wrong decision and finds fp at 2.014,
+  2.005 and 2.016 MHz at tt, ss_cold and ff_hot, and 2.008 to 2.011 MHz on its three ss_cold
+  dies. Its fp shift between en = 1 with az held high and en = 0 reads 0.14 to 0.16%, because
+  that state holds g1 and so puts 12 fF differential on LP, while with the clocks running g1 is
+  held for only T/4.
 
 CI time
 -------
