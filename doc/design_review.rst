@@ -114,10 +114,10 @@ M1   high     LP's DC offset (sigma 10.5 mV) is far above  the decision is sign(
                                                            and an auto-zeroed preamplifier        cal_mc_* rows on 3 dies at ss_cold
                                                                                                   with LP's offset; the fail flag comes
                                                                                                   with the logic
-M2   high     a large comparator pair loads LP with 160 to small input devices behind 40 fF        rows cmp_load_ff (change of input
-              430 fF and its Miller part changes with en   coupling capacitors; with en = 0 the   capacitance, en = 0 against en = 1)
-                                                           zeroing switches stay closed, so LP    and cal_fp_shift (.ac with en = 1 and
-                                                           sees the same load                     en = 0 in the filter)
+M2   high     a large comparator pair loads LP with 160    small input devices behind coupling    row cmp_load_change (LP's load with
+              to 430 fF and its Miller part changes with   capacitors of 24 fF; with en = 0 g1    the clocks running against en = 0,
+              en                                           floats as while the clocks run, so LP  the fundamental of the input current,
+                                                           sees nearly the same load (C1)         three corners)
 M3   med-high the preamplifier's delay or the routing      inj, injb, az and cmp_clk are edges of rows cal_skew (injection edge against
               moves the sampling instants (0.08% a ns)     one 16 MHz clock; the switch sets the  the zeroing and latch edges) and
                                                            first instant. The latch reads the     cmp_lag (when the cell reads its pins
@@ -133,6 +133,33 @@ M5   med-high the logic had no pd input and no idle state, pd input and idle sta
               done
 ==== ======== ============================================ ====================================== ======================================
 
-One part of the plan's coverage is not built yet and stands on the pending list: the block bench
-that prints each node's phase error at 2 MHz (R8). The CM loops are run at qc = 0, qc_typ and 15
-(R7) in the cmloop bench, with fc = 0, fc_typ and 127 and both loads, 18 cases for each loop.
+The CM loops are run at qc = 0, qc_typ and 15 (R7) in the cmloop bench, with fc = 0, fc_typ and
+127 and both loads, 18 cases for each loop.
+
+Review of the calibration cells
+-------------------------------
+
+The power-down and the calibration's analog cells were reviewed by reading the netlists and
+benches and by runs at ss_cold. These are its findings and how the design answers them.
+
+==== ======== ============================================ ====================================== ======================================
+id   severity failing case                                 fix                                    covered by
+==== ======== ============================================ ====================================== ======================================
+C1   medium   LP saw 8.5 fF with the clocks running (g1    24 fF coupling capacitors, and with    row cmp_load_change (cmp_load bench, 8
+              floating for 3T/4) and 22.7 fF with cal_en = cal_en = 0 g1 floats as in the open    fF, three corners: the fundamental of
+              0, 14.2 fF apart against 8 fF; the old rows  phase (its zeroing switches driven by  the input current with the clocks
+              held az = 1 and inj static                   az and en); rows cmp_load_ff and       running against en = 0); every locked
+                                                           cal_fp_shift are gone                  row with the cells in the top
+C2   medium   the PMOS latch-input reset switches never    transmission gates with a long NMOS    rows cmp_leftover (0.1 mV) and
+              turned on at ss_cold, so g3 crept and kept   (0.3 x 4 um) beside the PMOS           cmp_switch_overdrive (150 mV),
+              1.06 mV of each decision's kickback                                                 cmp_reset bench at fc 0, 45 and 127 at
+                                                                                                  every corner
+C3   medium   the preamplifier's tails were 88 mV in       tails 60 um wide and vb from an 8/4 um row cmp_tail_margin (0 mV), cmp_reset
+              triode at ss_cold, fc 127                    diode at 1/12 of the mirror's current  bench at fc 0, 45 and 127 at every
+                                                                                                  corner
+C4   low      the cal bench solved its operating point     cal_en rises with the first edges of   the cal bench; the closed loop comes
+              with cal_en = 1                              inj and az, from an operating point    with the logic
+                                                           with every level low
+C5   medium   40 clock pins at 16 MHz in power-down draw   the logic gates its own clock with pd  not built yet: hq_cal and the closed
+              about 2.4 uA against the 1 uA budget                                                loop stand on signoff/pending
+==== ======== ============================================ ====================================== ======================================

@@ -417,10 +417,10 @@ from 0.023% to 0.26% at the three corners (CI run of b0974a5), nearly all of it 
 coupling capacitors on LP. The block run now holds both cells like the CM amplifiers, at the
 filter's pin voltages, and drives each differentially on the node that it loads. The model puts
 the measured capacitance a side to vss and the conductance a side to vcm, and the phase errors
-count that conductance. At tt XCI loads BP with 0.91 fF and 0.002 nS a side and XCMP loads LP
-with 41.39 fF and 0.78 nS, the same figures as 0 V sources in series with each cell's signal
-pins read in the filter's own .ac (a deck outside the project). The model's fp is now within
-0.0016% and its Q within 0.032% (model bench at the three corners, extracted core).
+count that conductance. At tt, with hq_cmp's first coupling capacitors of 40 fF held at vss,
+XCI loaded BP with 0.91 fF and 0.002 nS a side and XCMP loaded LP with 41.39 fF and 0.78 nS, the same figures as 0 V sources in series with each cell's signal
+pins read in the filter's own .ac (a deck outside the project). The model's fp came within
+0.0016% and its Q within 0.032% (model bench at the three corners, extracted core, that cell).
 
 Only the cell's pins get sources in the block run, so a node inside it that floats with
 cal_en = 0 floats there too. With hq_cmp's first zeroing switches held open by hand (outside
