@@ -33,7 +33,11 @@ INJECTION = "@n.xdut.xci.xma.nsg13_lv_nmos[ids]"
 # numdgt: the latch's picosecond steps print as equal times at wrdata's default precision.
 # KLU and reltol 1e-3 in place of the project's 1e-4: at fc 32 and 33 (tt, 3 ns steps) the mean
 # V(T/4) - V(3T/4) moved by 0.01 mV and the transient took 0.7 of the time.
-TRAN = """.options klu reltol=1e-3
+# gmin 1e-11: at ss_cold a latch resolving a nearly balanced input stopped one run on "timestep
+# too small" with the default 1e-12. 1e-11 let it through, as reltol 1e-4 did at 1.5 times the
+# CPU time, and moved no figure of the five codes at the three corners and the three dies by
+# more than 0.03 mV.
+TRAN = """.options klu reltol=1e-3 gmin=1e-11
 .control
 set numdgt=15
 {clocks}

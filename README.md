@@ -130,10 +130,12 @@ heiquad's and print after it). `.ci/run` calls it:
   The codes are held outside. The static paths from vdd to vss are listed in spice/hq_bias.spice.
 - Calibration cells: hq_calinj sinks a quarter of a tail finger from bpp in the first half of
   each 500 ns period (inj) and from bpn in the second (injb), so LP carries about 30 mV. hq_cmp
-  couples LP through 40 fF a side into a two-stage preamplifier that stores its offsets while az
-  is high, and a StrongARM latch takes sign(V(3T/4) - V(T/4)) at cmp_clk's rising edge. With
-  cal_en = 0 both draw only leakage and hq_cmp keeps its zeroing switches closed, so LP sees the
-  same load in both states. The logic that drives them (hq_cal) comes next.
+  couples LP through 24 fF a side into a two-stage preamplifier that stores its offsets while az
+  is high, and a StrongARM latch takes sign(V(3T/4) - V(T/4)) at cmp_clk's rising edge. The latch
+  inputs are reset through transmission gates, so they settle at every corner. With cal_en = 0
+  both draw only leakage and hq_cmp leaves its inputs' far side (g1) floating, as it floats for
+  3T/4 of each period while the clocks run, so LP sees about 1.5 fF in use and within 5 fF of
+  that in calibration. The logic that drives them (hq_cal) comes next.
 
 ## Layout
 
@@ -154,10 +156,12 @@ internal RC node, output conductance and capacitance, input capacitance, its own
 compiled by `make` with OpenVAF. The model bench (heiquad/bench_model.py) finds the tuned code on
 the transistors, runs every cell alone in the filter's own bias there and fits the model's
 parameters, then runs the model filter (the top with the cells replaced, the capacitor cells as
-extracted) against the transistor filter. The aim was 1% on fp and 5% on Q. In the run of the
-Results table (extracted core) it came to within 0.27% on fp and Q at the three corners. The
-model leaves the calibration cells out, and most of that error is hq_cmp's 20 fF on LP (before
-the cells were added, the same bench gave 0.0016% and 0.031%). In the long records (`make
+extracted) against the transistor filter. The CM amplifiers and the calibration cells, off in
+normal operation, enter the model as their loads: the block run drives each one differentially
+at the filter's pin voltages, and the model puts its input capacitance and conductance a side on
+BP or LP. The aim was 1% on fp and 5% on Q; the project's own row holds fp to 0.01%. In the run
+of the Results table (extracted core) it came to within FPERR on fp and QERR on Q at the three
+corners. In the long records (`make
 records`, doc/records.rst, before the modes were added) it is within 0.07% and 0.25% at
 codes off the grid of the tuning maps, where the parameters are interpolated in code, its HD3 is
 0.2 to 1.3 dB above the transistors' at 80 mV, and its output noise is within 0.4 uV of theirs.
