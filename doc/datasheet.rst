@@ -116,13 +116,19 @@ Each figure names the run that made it and what was simulated:
 4. ``signoff run signoff/CELL.toml`` for each drawn cell, 2026-12-24 04:24 UTC, extracted cell.
 5. ``signoff run signoff/heiquad.toml`` inside ``.ci/run`` on a clean clone of commit b0974a5,
    started 2026-12-24 18:19 UTC, with the power-down switches and both calibration cells in the top (hq_bias,
-   hq_ota_damp, hq_calinj and hq_cmp as schematics, the five drawn cells extracted). The README's
-   Results table is from this run. The tables of this datasheet from Performance to Layout are
-   from run (1), before the modes were added. Run (5) moved them by little: fp, tuned, 1.993 to
-   2.000 MHz, Q 7.04 to 8.45, the node gains -1.12 to +0.62 dB, HD3 -56.2 dBc or less, CM phase
-   margin 65.9 deg or more, power 161.8 uW, and the mismatch run's Q 7.02 to 7.73 with fp sigma
-   0.92%. The stretch row tune_high fell from 2.804 to 2.797 MHz, and the model's fp and Q errors
-   rose from 0.0016% and 0.031% to 0.27%, both from hq_cmp's load on LP (see Calibration cells).
+   hq_ota_damp, hq_calinj and hq_cmp as schematics, the five drawn cells extracted). The tables
+   of this datasheet from Performance to Layout are from run (1), before the modes were added.
+   Run (5) moved them by little: fp, tuned, 1.993 to 2.000 MHz, Q 7.04 to 8.45, the node gains
+   -1.12 to +0.62 dB, HD3 -56.2 dBc or less, CM phase margin 65.9 deg or more, power 161.8 uW,
+   and the mismatch run's Q 7.02 to 7.73 with fp sigma 0.92%. The stretch row tune_high fell
+   from 2.804 to 2.797 MHz, and the model's fp and Q errors rose from 0.0016% and 0.031% to
+   0.27%, both from hq_cmp's load on LP and the model leaving the cells out.
+6. ``signoff run signoff/heiquad.toml`` inside ``.ci/run`` on a clean clone of commit 14b4453,
+   started 2026-12-24 23:18 UTC, cells as in (5) with the repaired comparator and the model
+   carrying the calibration cells' loads. The README's Results table and the calibration tables
+   are from this run. Against run (5): fp, tuned, 1.998 to 2.005 MHz, Q 7.05 to 8.47, the node
+   gains -1.13 to +0.63 dB, HD3 -56.2 dBc or less, tune_high back at 2.804 MHz, and the model's
+   fp and Q errors back at 0.0016% and 0.033% or less.
 
 Performance
 -----------
@@ -215,11 +221,18 @@ degrees, so LP crosses zero at T/4 and 3T/4. Off fp the phase at LP moves by 2Q 
 of relative detuning. hq_calinj sinks a quarter of a tail finger (274 nA at tt, 239 nA at ss_cold,
 300 nA at ff_hot, calinj bench) from bpp while inj is high and from bpn while injb is high, and
 draws 0.2 nA or less with cal_en = 0. Its tail follows the fp code, so the amplitude at LP holds
-over codes and corners. hq_cmp takes LP through 40 fF coupling capacitors into two preamplifier
-stages (gain about 5 each), which store their offsets on the next pair of capacitors while az is
-high. A PMOS StrongARM latch fires at cmp_clk's rising edge and a NAND latch holds the result on
-cmp_q, which is 1 when V(lpp - lpn) has fallen since az opened, so fp lies below f_ref. With
-cal_en = 0 its zeroing switches stay closed, its clock is gated off and cmp_q is 0.
+over codes and corners.
+
+hq_cmp takes LP through 24 fF coupling capacitors into two preamplifier stages (gain about 5
+each, 60 um tails at 5 times the mirror diode, inputs zeroed to vb of 0.07 to 0.27 V), which
+store their offsets on the next pair of capacitors while az is high. The latch inputs are reset
+to vl through transmission gates whose NMOS is 0.3 x 4 um, long for its lower threshold, since
+vl sits mid-rail where the PMOS alone is off at ss_cold. A PMOS StrongARM latch fires at
+cmp_clk's rising edge and a NAND latch holds the result on cmp_q, which is 1 when V(lpp - lpn)
+has fallen since az opened, so fp lies below f_ref. With cal_en = 0 the first stage's zeroing
+switches stay open, so g1 floats as it does for 3T/4 of each period while the clocks run, and LP
+sees about 1.5 fF differential. The later switches stay closed, the clock is gated off and cmp_q
+is 0.
 
 The timing within each 500 ns period, from inj's rising edge, uses edges of one 16 MHz clock,
 through the settling wait as through the decisions:
@@ -231,62 +244,71 @@ inj         0 to 250 ns             injection from bpp
 injb        250 to 500 ns           injection from bpn
 az          0 to 125 ns             zeroing, opens at T/4 (first sample)
 cmp_clk     375 to 437.5 ns         latch at 3T/4 (second sample), reset while low
-cal_en      whole calibration
+cal_en      whole calibration       rises with the first edges of inj and az
 =========== ======================= ===============================================
 
-The cal bench holds the filter at the trim's code c0 and at two codes either side, runs 24 periods
-to settle and 16 decisions at each, and takes the majority. Its transients step at 3 ns at most,
-with KLU and reltol 1e-3: against 2 ns and reltol 1e-4 the mean V(T/4) - V(3T/4) at fc 32 and 33
-(tt) moved by 0.25 mV of the 6.9 mV that one code makes (single transients outside CI). The
-comparator runs through the settling wait, so LP's load is periodic before the first decision
-(doc/failures.rst, "CI time"). Run (5), cells on transistors:
+The cal bench starts from the operating point with every calibration pin low, raises cal_en with
+the clocks, and walks the trim's code c0 and two codes either side upwards in one transient, as
+the logic steps fc with the clocks running: 16 periods from rest before the first code's
+decisions, 10 periods after each step of one code, and 16 decisions at each code, whose majority
+is taken. Its transients step at 3 ns at most, with KLU and reltol 1e-3: against 2 ns and reltol
+1e-4 the mean V(T/4) - V(3T/4) at fc 32 and 33 (tt) moved by 0.25 mV of the 6.9 mV that one code
+makes (single transients outside CI). The walk gives LP's mean V(T/4) - V(3T/4) at every code
+within 0.04 mV of five separate transients with 24 periods of settling (doc/failures.rst, "CPU
+time for a 2-core machine"). Run (6), cells on transistors:
 
 =================================== ============ ========= ========= ========= ======================
 figure                              limit        tt        ss_cold   ff_hot    3 dies, ss_cold
 =================================== ============ ========= ========= ========= ======================
 trim's code c0                                   32        45        22        found per die
 wrong decisions at c0 +-1, +-2      0            0         0         0         0, 0, 0
-decision change against c0 (codes)  1 or less    1         0         1         0, 1, 0
-fp where it changes (MHz)           1.96 to 2.04 2.010     2.000     2.011     2.002, 2.011, 2.000
-fp shift, cal_en 1 against 0 (%)    0.1 or less  0.014     0.011     0.022     0.001, 0.026, 0.015
-sampling skew (ns)                  3 or less    0.36      0.26      0.28      0.36, 0.27, 0.31
-LP amplitude (mV)                   20 to 45     28.0-30.1 23.6-24.3 28.4-32.0 22.7 to 25.5
+decision change against c0 (codes)  1 or less    1         1         1         1, 1, 1
+fp where it changes (MHz)           1.96 to 2.04 2.014     2.015     2.016     2.008, 2.011, 2.010
+sampling skew (ns)                  3 or less    0.41      0.34      0.29      0.34, 0.35, 0.38
+LP amplitude (mV)                   20 to 45     28.1-30.2 23.7-24.4 28.5-32.1 22.6 to 25.8
 =================================== ============ ========= ========= ========= ======================
 
-Every majority was 16 to 0 but two, both on dies next to the change: 15 to 1 (die 1, c0) and
-13 to 3 (die 2, c0, where LP's mean V(T/4) - V(3T/4) was -0.7 mV and the die's comparator decided
-1). The fp where the decision changes lies 0 to 0.6% above 2.0 MHz,
-which is one code step of truncation plus the tanh compression at the amplitude, LP's phase in
-the transient and the preamplifier's delay. The
-comparator's own figures (cmp and cmp_lag benches, hq_cmp alone with 30 mV of DC offset at its
-inputs, schematic):
+Every majority was 16 to 0. The decision changes one code above c0 at every corner and die, and
+the fp there lies 0.4 to 0.8% above 2.0 MHz, which is one code step of truncation plus the tanh
+compression at the amplitude, LP's phase in the transient and the preamplifier's delay. At
+ss_cold, fc 45 the comparator decided 1 in every period while LP's own samples gave V(T/4) -
+V(3T/4) = -0.51 mV: the preamplifier's delay of 1.24 ns moves the second sample by about 0.4 mV
+at LP's slope there. Started at fc 45 from rest, with 12 periods of settling, the same code read
+16 zeros with -0.50 mV, so a decision this close to its threshold still depends on what came
+before it; the logic's own runs will size its decisions with that in view. The comparator's own
+figures (cmp, cmp_lag, cmp_load and cmp_reset benches, hq_cmp alone, schematic; the last two and
+the rows on the switches and tails take vtail from hq_bias at the code):
 
 =================================== ============ ========= ========= ========= ======
 figure                              limit        tt        ss_cold   ff_hot    run
 =================================== ============ ========= ========= ========= ======
-offset, sigma of 20 dies (mV)       0.6 or less  0.31      0.24      0.40      5, own
-offset on the nominal die (mV)      +-0.6        -0.1      0.1       0.1       5
-input load change, en 0 against 1   8 fF         0.0001    0.003     0.00003   5
-differential input capacitance (fF)              20.7      22.7      18.7      own
-read instant before clk (ns)        3            1.46      1.24      1.59      5
-clk to q, nominal (ns)                           1.53      1.71      1.69      own
-supply current, cal_en = 1 (uA)                  32.0      28.0      34.7      own
-supply current, cal_en = 0 (nA)                  10.0      7.4       42.8      own
+offset, sigma of 20 dies (mV)       0.6 or less  0.39                          6
+offset on the nominal die (mV)      +-0.6        0.1       0.1       -0.1      6
+LP load change, clocked/en 0 (fF)   8 or less    4.16      4.53      3.62      6
+LP load clocked / en = 0 (fF)                    5.49/1.47 5.90/1.50 5.00/1.46 own
+g3's leftover at the end of az (mV) 0.1 or less  0         0.0002    0         6
+tails' Vds - Vdsat (mV)             0 or more    279       38.6      537       6
+reset switches' Vgs - Vth (mV)      150 or more  220       167       372       6
+read instant before clk (ns)        3            1.46      1.24      1.33      6
+clk to q, nominal (ns)                           1.58      1.74      1.70      own
+supply current, cal_en = 1 (uA)                  31.3      27.8      33.9      own
+supply current, cal_en = 0 (nA)                  14.2      10.8      62.2      own
 =================================== ============ ========= ========= ========= ======
 
-"own" marks runs of ``signoff sim`` on the two benches with 20 samples at every corner, made while
-the cell was designed, with stairs of 0.1 mV; run (5) samples the offset at tt only, with stairs
-of 0.2 mV, so a die's offset reads to +-0.1 mV. The latch reads a copy of LP that
-lags by the preamplifier's delay, so the second sampling instant moves earlier by 1.2 to 1.6 ns
-at the typical code and 2.0 ns at fc 0 (0.08% of fp a ns), which the skew budget of 3 ns must
-hold together with the logic's skew.
+"own" marks runs of ``signoff sim`` on the comparator's benches made while the cell was
+repaired. The leftover, the tails and the switches are each the worst of fc 0, 45 and 127; the
+tails are closest at ss_cold, fc 127 and the switches at ss_cold, fc 0. The switches' overdrive
+is read in the third and fourth periods after en rises, since vl still settles in the first two.
+The latch reads a copy of LP that lags by the preamplifier's delay, so the second sampling
+instant moves earlier by 1.2 to 1.5 ns at the typical code (0.08% of fp a ns), which the skew
+budget of 3 ns must hold together with the logic's skew.
 
-The coupling capacitors put 20 fF differential on LP in every mode, 0.5% of C1. Against an empty
-cell, at a fixed code (tt, fc 32), fp moves by -0.245%, Q by -0.23% and the LP gain by -0.02 dB,
-over the budget of 0.1% for the calibration cells in normal operation. The trim finds its code
-with this load in place and every locked row is met with it, but tune_high misses its stretch
-row (2.797 MHz) and the model, which leaves the cells out, is off by 0.27%. The budget stands
-on ``signoff/pending`` until the capacitors shrink.
+With cal_en = 0 the comparator loads LP with about 1.5 fF and hq_calinj BP with 0.9 fF a side.
+Against an empty cell at tt, fc 32, fp moves by -0.015%, Q by -0.017% and the LP gain by
+-0.002 dB (response bench, extracted core), within the 0.1% budget for the calibration cells in
+normal operation. With g1 floating, its DC is what the last az left and then what leakage holds:
+with 200 mV at 2 MHz on the pins the off switch starts to conduct as g1 swings below vss, so the
+node settles just above that, and HD3 at tt stays at -57.6 dBc.
 
 Offsets and errors before and after tuning
 ------------------------------------------
@@ -397,7 +419,8 @@ input capacitance a side to a CM reference, and white output current noise of fn
 4kT Gm. ``make`` compiles it with OpenVAF into ``build/va/hq_gm.osdi``, which signoff loads
 through ``[spice] osdi``. The model filter is the top's netlist with each transconductor replaced
 by the module, the extracted capacitor cells and the top's wire loads on the signal nets kept,
-and each CM amplifier reduced to its input capacitance. It carries the differential path only,
+and each CM amplifier and calibration cell reduced to its input capacitance and conductance a
+side. It carries the differential path only,
 and its CM sits at vcm through the cells' output conductance. The CM loops are judged on the
 transistors.
 
@@ -419,10 +442,14 @@ eq     44.48     163.6     811.1      94.7      6.8       261.8     3.86    XG4
 damp   4.340     -76.2     596.6      16.4      0.5       170.9     4.56    XG3
 ====== ========= ========= ========== ========= ========= ========= ======= ===========
 
-The CM amplifiers load BP with 15.6 fF and LP with 12.8 fF a side. At ss_cold and ff_hot Gm is
+The CM amplifiers load BP with 15.6 fF and LP with 12.8 fF a side. With cal_en = 0, hq_calinj
+loads BP with 0.91 fF a side and hq_cmp loads LP with 2.9 to 3.0 fF a side, and 5.8 nS at
+ff_hot, where its off switches leak (run (6); a block run of each,
+held and driven like a CM amplifier, so a node inside that floats with cal_en = 0 floats there
+too), and the model carries both. At ss_cold and ff_hot Gm is
 55.5 and 46.1 uS, tau 108 and 232 ps and gout 1.50 and 0.83 uS a side (XGin). The model's fp is
-within 0.0016% and its Q within 0.031% of the transistors' at the three corners (the aim was 1% and
-5%), because the block runs give each cell's exact admittances at 2 MHz and the filter's response
+within 0.0016% and its Q within 0.033% of the transistors' at the three corners in run (6) (the
+aim was 1% and 5%, and the project's own row holds fp to 0.01%), because the block runs give each cell's exact admittances at 2 MHz and the filter's response
 near fp depends on little else. Off the grid of the tuning maps, with parameters interpolated
 in code, it is within 0.07% on fp and 0.25% on Q.
 

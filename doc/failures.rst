@@ -450,6 +450,19 @@ what it moved (single runs outside CI unless named):
   throughout: something besides LP's amplitude settles over some 25 periods once the clocks
   start. It was not traced further. The logic's first bit carries it; its later bits start
   with the clocks already running.
+
+  The review of the calibration cells traced it to the latch-input reset (C2): the PMOS reset
+  switches never turned on at ss_cold, so g3 crept and kept part of each decision's kickback.
+  The case was rerun with cal_en raised with the clocks from an operating point with every level
+  low, 12 periods of settling and 16 decisions at the trim's code, nominal die and two dies at
+  ss_cold (``signoff sim`` on a copy of the cal bench, extracted core). With the old cell the
+  nominal die read 0011111111111111 at fc 45 while LP's own samples read 0 in every period (mean
+  V(T/4) - V(3T/4) -0.34 mV), and die 1 read one stray 1 among fifteen 0s at fc 49. With the
+  repaired cell (transmission gates) both dies read 16 equal decisions from the first period,
+  as their LP samples do, so that settling is gone. The nominal die's run at fc 45 stopped on
+  "timestep too small" as the latch resolved a nearly balanced input in the fourth period; with
+  gmin at 1e-11, as the cal bench now sets it, it read 16 zeros. The dies are not the dies of
+  the CI run of 1162e2e: the repaired cell has more devices, so every die draws other mismatch.
 - A comparator held idle through the settling wait (az high, cmp_clk low) was tried and dropped:
   LP's load changed when it started, LP settled again over the first decisions, and at ss_cold,
   fc 45 the 16 decisions read eight 1s and then eight 0s, a tie. Clocked from the first period it
@@ -472,3 +485,70 @@ of vcmc broke the loop without ringing, so F5 stays the vcmc load wired as a mir
 
 The CI run of b0974a5 on a clean clone took 1351 s on 8 cores (spec 1097 s, faults 236 s, pytest
 and the drawn cells' runs beside them).
+
+CPU time for a 2-core machine
+-----------------------------
+
+A later machine may have 2 cores, and a CI run that takes over 120 minutes does not land, so CI's
+budget is CPU time: ``.ci/run`` prints the user and system time of all its children and fails
+above 180 minutes. The table gives each bench's CPU-seconds in two clean-clone runs of
+``.ci/run`` on 8 cores: before, commit 31fb70d (started 21:18 UTC), and after, commit 14b4453
+(started 23:18 UTC). They were read by sampling every process's CPU time and folder every 0.2 s
+(a script outside the project), which lost about 2% against ``times`` in the second run (96.6
+against 99.3 minutes). Other simulations shared the machine during most of the first run and
+the first minutes of the second, which costs CPU time too: benches whose decks did not change
+(the comparator inside the filter did) moved by -45 to +23% between the runs (func, startup,
+dist, peak, wakeup), so a single bench's difference says little. The other benches are wakeup,
+model, startup, func, bias, power, tunerange and calinj.
+
+===================================== ====== ====== ==============================================
+bench (runs)                          before after  change
+===================================== ====== ====== ==============================================
+cal, three corners                    1718   809    one transient walks the five codes
+cal, three dies at ss_cold            1586   784    as above
+mc, 30 dies and three corners         1143   791    first kick after 4 us instead of 12 us
+peak, 10 dies at ff_hot               631    541    none
+cmloop, three corners                 610    533    sweeps from 100 kHz instead of 1 kHz
+dist, three corners and slow 85 C     573    416    none
+cmp, 20 dies and three corners        572    597    the repaired cell
+faults, heiquad's five                377    329    mc's fault runs the shorter mc
+cmp_lag                               198    223    the repaired cell
+tune, three corners and two cases     149    131    none
+pdcurrent                             142    33     500 ns steps instead of 20 ns
+other benches                         420    354    none
+cmp_load and cmp_reset (new)          0      83     the comparator's new rows
+drawn cells' configurations           107    76     none
+signoff, pytest and posts             134    96     none
+total (sampled)                       8360   5797
+===================================== ====== ====== ==============================================
+
+The second run took 853 s of wall time and printed 99.3 CPU-minutes. What was changed, and how
+each figure was shown to be the same:
+
+- The cal bench runs one transient that walks c0 - 2 to c0 + 2 upwards with the clocks running,
+  as the logic steps fc: 16 periods from rest before the first code's decisions, 10 after each
+  step of one code, 16 decisions a code, 136 periods in place of five transients of 40. With the
+  old comparator at the three corners and three dies (signoff sim), LP's mean V(T/4) - V(3T/4)
+  at every code was within 0.04 mV of the five separate transients (one code moves it by 3.3 to
+  10 mV). The comparator's majorities differed at two codes next to the change, where that cell
+  decided against LP's own samples (C2, its latch inputs never reset at ss_cold). The bench now
+  starts no parallel jobs of its own beside signoff's workers.
+- mc: the transient starts from the operating point, where every node sat within 0.1 uV of its
+  level at 12 us (three corners, three dies), so the first kick comes after 4 us. At ss_cold and
+  four dies the decays moved by 1e-4 of their value and the DC offsets by under 0.1 uV.
+- cmloop: the sweeps start at 100 kHz on the same points a decade, where every loop still has a
+  gain of 12 or more; the 36 phase margins and UGFs at tt are the same to the printed digit.
+- pdcurrent: nothing switches in power-down, and 500 ns steps read 11.97, 0.802 and 426.4 nA
+  against 11.97, 0.803 and 426.4 nA with 20 ns steps (old comparator).
+
+Tried and dropped:
+
+- 8 ns steps in the peak bench's HD3 run halve its time points, but moved one ff_hot die's margin
+  by 0.66 mV, so 4 ns stays.
+- KLU in the filter's transients: 90% of a transient's time is the devices' evaluation (matrix
+  load), against 5% for factoring, so KLU gained nothing measurable. reltol 1e-3 in the HD3 run
+  saved 13% of the Newton iterations and moved the margin by 0.005 mV; it was not taken, for
+  want of a check of HD3 itself at that tolerance.
+- The trim search in one ngspice process fed through a pipe saved the netlist's 1.5 s of parsing
+  a step, but each new operating point needs gmin stepping again (440 to 760 iterations), and two
+  steps saved only 22%. It was not built.

@@ -35,7 +35,7 @@ the Q code, which centres Q over the corners and the crossings), in benches/code
 ## Results
 
 Every figure below is from one run of `signoff run signoff/heiquad.toml` inside `.ci/run` on a
-clean clone of commit b0974a5 (2026-12-24, started 18:19 UTC). Its failing rows stand on
+clean clone of commit 14b4453 (2026-12-24, started 23:18 UTC). Its failing rows stand on
 signoff/pending, so the run ends in SIGNOFF OPEN, which is not a sign-off. The five drawn cells
 are simulated from their Magic extraction, and hq_bias, hq_ota_damp, hq_calinj and hq_cmp from
 their schematics. signoff labels such a mixed netlist "schematic" in its table and values.csv.
@@ -44,45 +44,47 @@ The full per-corner values are in build/signoff/heiquad/spec/values.csv after a 
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| fp, tuned (MHz) | 1.94 to 2.06 | 1.996 (fc 32) | 2.000 (fc 45) | 1.993 (fc 22) | met |
-| Q at qc_typ = 7, tuned | 6.5 to 9.5 | 8.25 | 7.04 | 8.45 | met |
-| BP gain at fp (dB) | 0 +-2 | +0.26 | -1.12 | +0.51 | met |
-| LP gain at fp (dB) | 0 +-2 | +0.36 | -1.04 | +0.62 | met |
-| HD3, 80 mV peak at fp (dBc) | -35 or less | -57.7 | -62.3 | -56.2 | met |
-| CM phase margin, LP (deg, 18 cases) | 55 or more | 70.9 and up over the three corners | | | met |
+| fp, tuned (MHz) | 1.94 to 2.06 | 2.000 (fc 32) | 2.005 (fc 45) | 1.998 (fc 22) | met |
+| Q at qc_typ = 7, tuned | 6.5 to 9.5 | 8.27 | 7.05 | 8.47 | met |
+| BP gain at fp (dB) | 0 +-2 | +0.26 | -1.13 | +0.51 | met |
+| LP gain at fp (dB) | 0 +-2 | +0.38 | -1.02 | +0.63 | met |
+| HD3, 80 mV peak at fp (dBc) | -35 or less | -57.6 | -62.2 | -56.2 | met |
+| CM phase margin, LP (deg, 18 cases) | 55 or more | 70.3 and up over the three corners | | | met |
 | CM phase margin, BP (deg, 18 cases) | 55 or more | 65.9 and up over the three corners | | | met |
 | power at typical codes (uW) | 200 or less | 161.8 | | | met |
 | 2.0 over 3.0 MHz, typical codes (dB) | 13 or more | 17.1 | | | met |
 | 2.0 over 3.0 MHz, tuned (dB) | 13 or more | 17.1 | 15.6 | 17.3 | met |
 | kick decay, typical codes | 0.1 or less | 0.0017 | 0.0014 | 0.0010 | met |
 | start-up settling (us) | 20 or less | 3.4 | 4.7 | 3.1 | met |
-| mismatch, 30 samples at ss_cold | Q 6 to 11, fp sigma 3% or less, decay 0.1 or less | | Q 7.02 to 7.73, sigma 0.92%, decay 0.0018 or less | | met |
-| mismatch, node gains (project rows) | 0 +-2 dB | | BP -1.28 to +0.21, LP -1.20 to +0.29 | | met |
-| peak margin at the HD3 peak (project row, mV) | 0 or more | 49.1 | 74.6 | 4.9 | met |
-| peak margin, design target (project row, mV) | 30 or more | 49.1 | 74.6 | 4.9 | missed |
-| peak margin over 10 mismatch dies (project row, mV) | 0 or more | | | -32.5 to +0.5 | missed |
+| mismatch, 30 samples at ss_cold | Q 6 to 11, fp sigma 3% or less, decay 0.1 or less | | Q 6.93 to 7.82, sigma 0.98%, decay 0.0021 or less | | met |
+| mismatch, node gains (project rows) | 0 +-2 dB | | BP -1.36 to +0.03, LP -1.23 to +0.13 | | met |
+| peak margin at the HD3 peak (project row, mV) | 0 or more | 49.1 | 74.5 | 4.9 | met |
+| peak margin, design target (project row, mV) | 30 or more | 49.1 | 74.5 | 4.9 | missed |
+| peak margin over 10 mismatch dies (project row, mV) | 0 or more | | | -21.4 to -3.4 | missed |
 | bias cells' margin, fc 0 and 127, qc 0 and 15 (mV) | 0 or more | 90.1 | 6.7 | 35.5 | met |
 | Q DAC error (project row, %) | 5 or less | 4.09 | 4.34 | 4.05 | met |
-| supply current in power-down, iref off (nA) | 50 at tt, 1000 | 12.0 | 0.8 | 426 | met |
+| supply current in power-down, iref off (nA) | 50 at tt, 1000 | 12.2 | 0.8 | 442 | met |
 | wake-up to within 10 mV, fc 0 and 127 (us) | 20 or less | 10.3 | 11.2 | 9.4 | met |
 | calibration decision, wrong at c0 +-1, +-2 | 0 | 0 | 0 | 0 | met |
-| decision change against the trim's code (codes) | 1 or less | 1 | 0 | 1 | met |
-| fp where the decision changes (MHz) | 1.96 to 2.04 | 2.010 | 2.000 | 2.011 | met |
-| the same on 3 mismatch dies at ss_cold | as above | | 0 wrong, change at c0 or c0 + 1, 2.000 to 2.011 MHz | | met |
-| fp shift, cal_en 1 against 0 (%) | 0.1 or less | 0.014 | 0.011 | 0.022 | met |
-| sampling skew (ns) | 3 or less | 0.36 | 0.26 | 0.28 | met |
-| LP amplitude in calibration (mV) | 20 to 45 | 28.0 to 30.1 | 23.6 to 24.3 (dies 22.7 to 25.5) | 28.4 to 32.0 | met |
-| comparator offset, sigma of 20 dies (mV) | 0.6 or less | 0.31 | | | met |
-| comparator load change, en 0 against 1 (fF) | 8 or less | 0.0001 | 0.003 | 0.00003 | met |
-| comparator read instant before clk (ns) | 3 or less | 1.46 | 1.24 | 1.59 | met |
-| output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 342 | 293 | 376 | missed |
-| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.386 and 2.797 | | | fc 127 missed |
-| model fp against transistors (%) | 3 or less | 0.26 | 0.26 | 0.26 | met |
-| model Q against transistors (project row, %) | 5 or less | 0.26 | 0.23 | 0.27 | met |
-| model fp (MHz), Q, BP and LP gain (dB) (project rows) | as fp, Q and gains | 2.001, 8.28, +0.26, +0.38 | 2.005, 7.05, -1.12, -1.02 | 1.998, 8.47, +0.52, +0.64 | met |
+| decision change against the trim's code (codes) | 1 or less | 1 | 1 | 1 | met |
+| fp where the decision changes (MHz) | 1.96 to 2.04 | 2.014 | 2.015 | 2.016 | met |
+| the same on 3 mismatch dies at ss_cold | as above | | 0 wrong, change at c0 + 1, 2.008 to 2.011 MHz | | met |
+| sampling skew (ns) | 3 or less | 0.41 | 0.34 | 0.29 | met |
+| LP amplitude in calibration (mV) | 20 to 45 | 28.1 to 30.2 | 23.7 to 24.4 (dies 22.6 to 25.8) | 28.5 to 32.1 | met |
+| comparator offset, sigma of 20 dies (mV) | 0.6 or less | 0.39 | | | met |
+| comparator's load on LP, clocked against en = 0 (fF) | 8 or less | 4.16 | 4.53 | 3.62 | met |
+| g3's leftover at the end of az, fc 0, 45, 127 (mV) | 0.1 or less | 0 | 0.0002 | 0 | met |
+| comparator tails' Vds - Vdsat, fc 0, 45, 127 (mV) | 0 or more | 279 | 38.6 | 537 | met |
+| comparator reset switches' Vgs - Vth, fc 0, 45, 127 (mV) | 150 or more | 220 | 167 | 372 | met |
+| comparator read instant before clk (ns) | 3 or less | 1.46 | 1.24 | 1.33 | met |
+| output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 342 | 293 | 377 | missed |
+| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.390 and 2.804 | | | met |
+| model fp against transistors (%) | 3 or less, 0.01 (project row) | 0.0014 | 0.0013 | 0.0016 | met |
+| model Q against transistors (project row, %) | 5 or less | 0.024 | 0.015 | 0.033 | met |
+| model fp (MHz), Q, BP and LP gain (dB) (project rows) | as fp, Q and gains | 2.000, 8.27, +0.26, +0.38 | 2.005, 7.05, -1.12, -1.02 | 1.998, 8.47, +0.51, +0.64 | met |
 
-Slow, 85 C, 1.08 V and fast, -20 C, 1.32 V are run as governing cases (project rows): fp 1.997
-MHz at fc 70, Q 6.74 and 23.5 mV of peak margin at the first, Q 9.41 at the second. The peak
+Slow, 85 C, 1.08 V and fast, -20 C, 1.32 V are run as governing cases (project rows): fp 2.002
+MHz at fc 70, Q 6.75 and 23.5 mV of peak margin at the first, Q 9.43 at the second. The peak
 margin is the least Vds - Vdsat of every signal-path device over the settled cycles of the HD3
 run. The crossings outside CI are recorded in doc/crossings.rst (before the modes were added).
 
@@ -99,8 +101,10 @@ writes the plot build/response_tt.png:
 
 The second installs the same packages and passes the tests: pytest on the measurement code, the
 rule measurement on the drawn cells, then `signoff run` on every configuration in signoff/
-(23 minutes on 8 cores in the CI run of the Results; pytest and the drawn cells' runs go beside
-heiquad's and print after it). `.ci/run` calls it:
+(14 minutes on 8 cores and 99 CPU-minutes in the CI run of the Results; pytest and the drawn
+cells' runs go beside heiquad's and print after it). `.ci/run` calls it, prints the CPU time of
+the whole run and fails above 180 CPU-minutes, so that a 2-core machine ends well inside two
+hours:
 
     make check
 
@@ -160,7 +164,7 @@ extracted) against the transistor filter. The CM amplifiers and the calibration 
 normal operation, enter the model as their loads: the block run drives each one differentially
 at the filter's pin voltages, and the model puts its input capacitance and conductance a side on
 BP or LP. The aim was 1% on fp and 5% on Q; the project's own row holds fp to 0.01%. In the run
-of the Results table (extracted core) it came to within FPERR on fp and QERR on Q at the three
+of the Results table (extracted core) it came to within 0.0016% on fp and 0.033% on Q at the three
 corners. In the long records (`make
 records`, doc/records.rst, before the modes were added) it is within 0.07% and 0.25% at
 codes off the grid of the tuning maps, where the parameters are interpolated in code, its HD3 is
