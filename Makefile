@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all setup response tables layout model rules check test signoff sim plots crossings records clean
+.PHONY: all setup response tables layout model logic rules check test signoff sim plots crossings records clean
 
-all: tables layout build/cmloop/heiquad_cmbreak.spice model
+all: tables layout build/cmloop/heiquad_cmbreak.spice model logic
 
 # the Python packages that the project imports
 setup:
@@ -27,6 +27,25 @@ model: build/va/hq_gm.osdi
 build/va/hq_gm.osdi: model/hq_gm.va
 	mkdir -p build/va
 	openvaf $< -o $@
+
+# hq_cal compiled for Icarus, as d_cosim runs it in the closed-loop decks. The kit's clock-gating
+# cell is taken out of its Verilog library, whose other cells Icarus cannot parse (ifnone paths).
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+logic: build/logic/hq_cal_cosim.vvp
+
+build/logic/sg13g2_lgcp_1.v: $(STDCELL)/verilog/sg13g2_stdcell.v
+	mkdir -p build/logic
+	awk '/^`timescale/ {scale = $$0; next} \
+	     /^module sg13g2_lgcp_1 / {keep = 1; print scale; print "`celldefine"} \
+	     keep {print} \
+	     /^endmodule/ {if (keep) print "`endcelldefine"; keep = 0}' $< > $@
+	grep -q "^module sg13g2_lgcp_1 " $@
+
+build/logic/hq_cal_cosim.vvp: rtl/hq_cal.sv benches/hq_cal_cosim.sv build/logic/sg13g2_lgcp_1.v
+	iverilog -g2012 -o $@ benches/hq_cal_cosim.sv rtl/hq_cal.sv build/logic/sg13g2_lgcp_1.v \
+	    $(STDCELL)/verilog/sg13g2_udp.v
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the corners that size the cells
 tables: build/gmid/tt.csv
