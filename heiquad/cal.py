@@ -13,6 +13,9 @@ __all__ = [
     "change_code",
     "amplitude",
     "skew",
+    "codes_at",
+    "trials",
+    "tone",
 ]
 
 # a logic level is read as 1 above this fraction of vdd and as 0 below 1 - this
@@ -179,3 +182,118 @@ def skew(current_edges, instants, starts, period, fraction):
         if worst is None or abs(value) > abs(worst):
             worst, where = value, float(start)
     return worst, where
+
+
+# ---------------------------------------------------------------- CLOSED LOOP
+
+
+def codes_at(t, levels, vdd, instants):
+    """The code at each instant from the pins' levels, most significant pin first.
+
+    A pin between (1 - LOGIC_HIGH) vdd and LOGIC_HIGH vdd at an instant is no logic level and fails.
+    """
+    vdd = _number(vdd, "vdd", positive=True)
+    if levels is None or len(levels) == 0:
+        raise MeasureError("no code pins")
+    instants = _array(instants, "instants")
+    found = np.zeros(len(instants), dtype=int)
+    for index, level in enumerate(levels):
+        t_pin, pin = _series(t, level, f"pin {index}")
+        for when in instants:
+            _inside(t_pin, when, f"the read of pin {index}")
+        values = np.interp(instants, t_pin, pin)
+        high = values >= LOGIC_HIGH * vdd
+        low = values <= (1 - LOGIC_HIGH) * vdd
+        if not (high | low).all():
+            i = int(np.flatnonzero(~(high | low))[0])
+            raise MeasureError(f"pin {index} is {values[i]:.4g} V at {instants[i]:.9g} s, no logic level")
+        found = 2 * found + high.astype(int)
+    return found
+
+
+def trials(codes):
+    """(code, index of its first instant, count of instants) of each run of equal codes, in order."""
+    codes = _array(codes, "codes", kind=int)
+    runs = [[int(codes[0]), 0, 1]]
+    for index, code in enumerate(codes[1:], start=1):
+        if code == runs[-1][0]:
+            runs[-1][2] += 1
+        else:
+            runs.append([int(code), index, 1])
+    return [tuple(run) for run in runs]
+
+
+def tone(t, v, start, period, periods):
+    """Peak amplitude of v's component at 1/period over a whole number of periods from start.
+
+    The window's mean is removed and v is resampled on 64 points a period.
+    """
+    t, v = _series(t, v, "v")
+    start = _number(start, "start")
+    period = _number(period, "period", positive=True)
+    if not isinstance(periods, (int, np.integer)) or isinstance(periods, bool) or periods < 1:
+        raise MeasureError(f"periods must be a whole number of at least 1, got {periods!r}")
+    stop = start + periods * period
+    _inside(t, start, "the window's start")
+    _inside(t, stop, "the window's end")
+    points = 64 * periods
+    grid = start + period * np.arange(points) / 64
+    samples = np.interp(grid, t, v)
+    samples = samples - samples.mean()
+    phase = np.exp(-2j * np.pi * np.arange(points) / 64)
+    return float(2 * abs(np.sum(samples * phase)) / points)
+
+
+# ---------------------------------------------------------------- DECISION NOISE
+
+BOLTZMANN = 1.380649e-23
+
+
+def sampled_sigma(f, density, period):
+    """rms of v(t + T/2) - v(t) for noise of one-sided density (V/rtHz) at frequencies f.
+
+    The difference of two samples half a period apart weights the power by 4 sin^2(pi f T/2),
+    which removes drift and flicker below f_ref and doubles the noise near it.
+    """
+    f = _array(f, "f", min_len=2)
+    density = _array(density, "density", min_len=2)
+    _same_length(f=f, density=density)
+    _increasing(f, "f")
+    period = _number(period, "period", positive=True)
+    if (density < 0).any() or f[0] < 0:
+        raise MeasureError("a noise density or frequency is negative")
+    weight = 4 * np.sin(np.pi * f * period / 2) ** 2
+    return float(np.sqrt(np.trapezoid(density ** 2 * weight, f)))
+
+
+def ktc_sigma(kelvin, capacitance, gain):
+    """Input-referred rms of the differential kT/C held on two nodes of total capacitance each.
+
+    gain is the input's share that reaches the node (the coupling divider).
+    """
+    kelvin = _number(kelvin, "kelvin", positive=True)
+    capacitance = _number(capacitance, "capacitance", positive=True)
+    gain = _number(gain, "gain", positive=True)
+    return float(np.sqrt(2 * BOLTZMANN * kelvin / capacitance) / gain)
+
+
+def wrong_majority(p, decisions, rounds):
+    """Chance that a bit is decided wrongly when each decision is wrong with chance p.
+
+    A round of an even count of decisions keeps its majority, a tie runs another round, and a bit
+    tied in every round is dropped, which is counted as wrong.
+    """
+    p = _number(p, "p")
+    if not 0 <= p <= 1:
+        raise MeasureError(f"p must lie in [0, 1], got {p}")
+    for name, value in (("decisions", decisions), ("rounds", rounds)):
+        if not isinstance(value, (int, np.integer)) or isinstance(value, bool) or value < 1:
+            raise MeasureError(f"{name} must be a whole number of at least 1, got {value!r}")
+    if decisions % 2:
+        raise MeasureError(f"decisions must be even so that a round can tie, got {decisions}")
+    from math import comb
+
+    wrong = sum(comb(decisions, k) * p ** k * (1 - p) ** (decisions - k)
+                for k in range(decisions // 2 + 1, decisions + 1))
+    tie = comb(decisions, decisions // 2) * (p * (1 - p)) ** (decisions // 2)
+    return float(wrong * sum(tie ** r for r in range(rounds)) + tie ** rounds)

@@ -48,13 +48,19 @@ def typical_codes():
     return int(found["fc_typ"]), int(found["qc_typ"])
 
 
-def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None, top=None):
+DUT = ("Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 pd cal_en inj "
+       "injb az cmp_clk cmp_q vdd 0 heiquad")
+
+
+def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None, top=None, dut=DUT, includes=()):
     """A deck of the whole filter under the bench conditions, run inside signoff's command bench.
 
-    top is the file of the top subcircuit, spice/heiquad.spice unless a bench gives its own variant.
+    top is the file of the top subcircuit, spice/heiquad.spice unless a bench gives its own variant;
+    includes are further files after it, and dut the instance line.
     """
     header = env_path("SIGNOFF_HEADER")
     netlist = env_path("SIGNOFF_NETLIST")
+    extra = "\n".join(f".include {path}" for path in includes)
     if sources is None:
         sources = ("Vsp srcp vcm dc 0 ac 0.5\n"
                    "Vsn srcn vcm dc 0 ac 0.5 180")
@@ -62,10 +68,11 @@ def filter_deck(title, analysis, fc, qc, cload="0.25p", sources=None, top=None):
 .include {header}
 .include {netlist}
 .include {top or ROOT / "spice" / "heiquad.spice"}
+{extra}
 .include {ROOT}/benches/codes.inc
 .param fc={fc} qc={qc} cload={cload}
 .include {ROOT}/benches/dut.inc
-Xdut inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 pd cal_en inj injb az cmp_clk cmp_q vdd 0 heiquad
+{dut}
 {sources}
 {analysis}
 .end
