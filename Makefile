@@ -43,7 +43,10 @@ build/logic/sg13g2_lgcp_1.v: $(STDCELL)/verilog/sg13g2_stdcell.v
 	     /^endmodule/ {if (keep) print "`endcelldefine"; keep = 0}' $< > $@
 	grep -q "^module sg13g2_lgcp_1 " $@
 
+# Icarus 12 compiles the clock gate too, but its latch then never passes the clock.
 build/logic/hq_cal_cosim.vvp: rtl/hq_cal.sv benches/hq_cal_cosim.sv build/logic/sg13g2_lgcp_1.v
+	iverilog -V 2>&1 | head -1 | grep -Eq "version (1[3-9]|[2-9][0-9])" || \
+	    { echo "Icarus Verilog 13 or later must come first on PATH"; exit 1; }
 	iverilog -g2012 -o $@ benches/hq_cal_cosim.sv rtl/hq_cal.sv build/logic/sg13g2_lgcp_1.v \
 	    $(STDCELL)/verilog/sg13g2_udp.v
 

@@ -6,7 +6,7 @@ module hq_cal_tb;
     localparam real TCLK = 62.5;            // 16 MHz
     localparam real TAU = 1512.0;           // 2Q/w0 at Q 9.5
     localparam real LIMIT = 100000.0;       // calibration time limit
-    localparam int DECISIONS = 4;
+    localparam int DECISIONS = 6;
     localparam int ROUNDS = 4;
     localparam int WAKE_CLOCKS = 320;
     localparam int WAKE_LATENCY = 4;        // clocks of synchroniser and start edge after the wait
@@ -143,17 +143,17 @@ module hq_cal_tb;
         return period;
     endfunction
 
-    // Scripted answers for the decision window: in the four periods of a bit the majority
-    // follows script_keep, and every other four consecutive periods before them tie, so a
-    // window read one to four periods early shows as a retried round.
+    // Scripted answers for the decision window: in the decision periods of a bit the majority
+    // follows script_keep, and every other run of as many periods before them ties, so a window
+    // read one or more periods early shows as a retried round.
     function automatic logic script_value(input int period);
         int first, distance;
         logic value;
         for (int b = 6; b >= 0; b--) begin
             first = last_period(b, 1) - (DECISIONS - 1);
             if (period < first) begin
-                distance = (first - period - 1) % 4;
-                value = (distance == 1) || (distance == 2);
+                distance = (first - period - 1) % DECISIONS;
+                value = (distance >= 1) && (distance <= DECISIONS / 2);
                 return script_keep[b] ? value : !value;
             end
             if (period < first + DECISIONS)

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module hq_cal #(
-    parameter int DECISIONS = 4,      // decisions a round, even, so that a round can tie
+    parameter int DECISIONS = 6,      // decisions a round, even, so that a round can tie
     parameter int ROUNDS = 4,         // rounds of decisions before a tied bit raises fail
     parameter int WAKE_CLOCKS = 320,  // 20 us at 16 MHz for the filter to wake from pd
     parameter logic [6:0] RESET_CODE = 7'd32
@@ -76,7 +76,7 @@ module hq_cal #(
     assign last_phase    = (phase == 3'd7);
     assign decision_edge = searching && deciding && (phase == 3'd6);
     assign ones_now      = ones + {2'b00, cmp};
-    assign round_over    = decision_edge && (decision_count == DECISIONS[2:0] - 3'd1);
+    assign round_over    = decision_edge && (decision_count == DECISIONS - 1);
 
     logic keep, drop, tie;
     assign keep = 2 * ones_now > DECISIONS;
@@ -138,7 +138,7 @@ module hq_cal #(
             end
 
             if (round_over) begin
-                if (tie && round != ROUNDS[1:0] - 2'd1) begin
+                if (tie && round != ROUNDS - 1) begin
                     round <= round + 2'd1;
                 end else begin
                     round    <= '0;
@@ -161,7 +161,7 @@ module hq_cal #(
     assign trial_bit = 7'd1 << bit_index;
 
     logic finish;
-    assign finish = round_over && !(tie && round != ROUNDS[1:0] - 2'd1) && bit_index == 0;
+    assign finish = round_over && !(tie && round != ROUNDS - 1) && bit_index == 0;
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
@@ -172,7 +172,7 @@ module hq_cal #(
             code <= 7'd64;
             done <= 1'b0;
             fail <= 1'b0;
-        end else if (round_over && !manual && !(tie && round != ROUNDS[1:0] - 2'd1)) begin
+        end else if (round_over && !manual && !(tie && round != ROUNDS - 1)) begin
             if (!keep) code[bit_index] <= 1'b0;
             if (bit_index != 0) code[bit_index - 3'd1] <= 1'b1;
             if (finish) begin
