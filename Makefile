@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all setup response tables layout model logic rules check test signoff sim plots crossings records clean
+.PHONY: all setup response tables layout model logic rules check test signoff sim plots crossings crossings_cal cal_dies records clean
 
 all: tables layout build/cmloop/heiquad_cmbreak.spice model logic
 
@@ -110,6 +110,14 @@ plots:
 # the crossings of the specified ranges, outside CI (tune and cmloop, results recorded)
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# the closed-loop calibration at the same crossings, outside CI (results recorded)
+crossings_cal: all
+	$(PYTHON) tools/crossings.py --calibration --out build/crossings_cal
+
+# the closed-loop calibration on 20 mismatch dies at ss_cold, outside CI (doc/records)
+cal_dies: all
+	$(PYTHON) tools/cal_dies.py
 
 # long records from the model, outside CI: tuning maps, distortion sweeps, noise shares (doc/records)
 records: all

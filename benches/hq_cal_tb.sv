@@ -218,7 +218,7 @@ module hq_cal_tb;
                 in_search = 1'b0;
                 if (phase != 7) miss(EDGES, $sformatf("done in phase %0d", phase));
             end else if (in_search) begin
-                want = {phase < 4, phase >= 4, phase < 2, phase == 6, 1'b1};
+                want = {phase < 4, phase >= 4, phase < 2, phase == 6 && dut.deciding, 1'b1};
             end else begin
                 want = '0;
             end

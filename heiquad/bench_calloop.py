@@ -8,10 +8,14 @@ PERIOD = 500e-9  # f_ref = 2.0 MHz
 CLOCK = PERIOD / 8  # the receiver's 16 MHz
 EDGE = 1e-9
 RESET_END = 100e-9
-START = 200e-9
-WAKE = 320 * CLOCK
-# 125 periods when no bit ties, and room for two tied rounds of four decisions
-SEARCH = 133 * PERIOD
+# The logic waits 320 clocks after reset before it takes start, which the logic's own bench
+# checks. Here the filter is at its operating point from t = 0, so the clock runs at ten times
+# its rate until the wait is over, and start is raised after it, as for a recalibration of a
+# running filter: the time from start to done is the search's own.
+FAST_UNTIL = 2.5e-6
+START = 3.0e-6
+# 139 periods when no bit ties, and room for two tied rounds of six decisions
+SEARCH = 151 * PERIOD
 # After done LP rings down with 2Q/w0 (1.1 to 1.4 us over the corners), so 12 us leave under
 # 0.01% of its 30 mV; the tone is read over the next 8 periods.
 TONE_DELAY = 12e-6
@@ -29,11 +33,13 @@ DUT = ("Xdut inp inn bpp bpn lpp lpn vcm iref code6 code5 code4 code3 code2 code
        "+ c_en c_inj c_injb c_az c_clk cmp_q clk rst_n start manual fc_in6 fc_in5 fc_in4 fc_in3 fc_in2\n"
        "+ fc_in1 fc_in0 done fail vdd 0 heiquad_cal")
 
-# The receiver's side: its crystal clock and levels, each through 1 kohm, the filter's input quiet.
+# The receiver's side: its 16 MHz clock as events into the logic, its levels each through 1 kohm,
+# and the filter's input quiet.
 SOURCES = """Vsp srcp vcm dc 0
 Vsn srcn vcm dc 0
-Vxtal cxtal 0 pulse(0 {{vdd}} {clock_delay:.6g} {edge:.3g} {edge:.3g} {clock_high:.6g} {clock:.6g})
-Rxtal cxtal clk 1k
+Vxtalrate rate 0 pwl(0 1 {fast:.6g} 1 {fast_edge:.6g} 0)
+Axtal rate clk xtal
+.model xtal d_osc cntl_array=[0 1] freq_array=[16Meg 160Meg] duty_cycle=0.5 init_phase=180
 Vrst crst 0 pwl(0 0 {reset:.6g} 0 {reset_edge:.6g} {{vdd}})
 Rrst crst rst_n 1k
 Vstart cstart 0 pwl(0 0 {start:.6g} 0 {start_edge:.6g} {{vdd}})
@@ -70,9 +76,8 @@ VVP = sim.ROOT / "build" / "logic" / "hq_cal_cosim.vvp"
 def transient(folder, qc, vdd):
     if not VVP.is_file():
         raise sim.SimError(f"{VVP} is missing: run make first")
-    stop = START + WAKE + SEARCH + TONE_DELAY + TONE_PERIODS * PERIOD
-    sources = SOURCES.format(clock_delay=CLOCK / 2, edge=EDGE, clock_high=CLOCK / 2 - EDGE, clock=CLOCK,
-                             reset=RESET_END, reset_edge=RESET_END + EDGE, start=START,
+    stop = START + SEARCH + TONE_DELAY + TONE_PERIODS * PERIOD
+    sources = SOURCES.format(fast=FAST_UNTIL, fast_edge=FAST_UNTIL + EDGE, reset=RESET_END, reset_edge=RESET_END + EDGE, start=START,
                              start_edge=START + EDGE, vvp=VVP)
     name = "calloop"
     nodes = " ".join(NODES)
@@ -108,15 +113,18 @@ def figures_of(data, vdd):
         raise measure.MeasureError(f"cal_en falls at {disable} s, done rises at {finish:.9g} s")
 
     # PERIODS
-    # each period begins at the rising edge of inj; the last one is cut at 7T/8 by done
+    # each period begins at the rising edge of inj; the last one is cut at 7T/8 by done, and the
+    # latch fires in the decision periods only
     periods = cal.crossings(t, data["v(c_inj)"], half, rising=True)
     periods = periods[(periods > enable[0] - CLOCK) & (periods < finish)]
     openings = cal.crossings(t, data["v(c_az)"], half, rising=False)
     clocks = cal.crossings(t, data["v(c_clk)"], half, rising=True)
     clocks = clocks[(clocks > enable[0]) & (clocks < finish)]
-    if len(clocks) != len(periods):
-        raise measure.MeasureError(f"{len(clocks)} cmp_clk edges in {len(periods)} periods")
-    decisions = cal.q_decisions(t, data["v(cmp_q)"], clocks, vdd, Q_DELAY)
+    owner = np.searchsorted(periods, clocks) - 1
+    if len(clocks) == 0 or (owner < 0).any() or len(set(owner)) != len(owner):
+        raise measure.MeasureError(f"{len(clocks)} cmp_clk edges do not fall one a period in {len(periods)} periods")
+    deciding = periods[owner]
+    decisions = dict(zip(owner.tolist(), cal.q_decisions(t, data["v(cmp_q)"], clocks, vdd, Q_DELAY)))
     drops = cal.lp_drops(t, data["lp"], periods, PERIOD)
     codes = cal.codes_at(t, [data[f"v({pin})"] for pin in CODE_PINS], vdd, periods + PERIOD / 2)
     runs = cal.trials(codes)
@@ -131,7 +139,7 @@ def figures_of(data, vdd):
         raise measure.MeasureError(f"the injection carries {settled:.3g} A in its first half period")
     current_edges = cal.crossings(t, current, settled / 2, rising=True)
     skews = [cal.skew(current_edges, openings, periods, PERIOD, 0.25),
-             cal.skew(current_edges, clocks, periods, PERIOD, 0.75)]
+             cal.skew(current_edges, clocks, deciding, PERIOD, 0.75)]
 
     # LP AMPLITUDE NEAR THE FINAL CODE
     amplitudes = []
@@ -181,7 +189,8 @@ def main():
         return
 
     for code, first, count in found["runs"]:
-        ones = "".join(str(d) for d in found["decisions"][first:first + count])
+        ones = "".join(str(found["decisions"][i]) if i in found["decisions"] else "."
+                       for i in range(first, first + count))
         drops = found["drops"][first:first + count]
         print(f"* fc {code:3d}: {count:2d} periods, cmp_q {ones}, LP's V(T/4) - V(3T/4) in the last four "
               f"{1e3 * np.mean(drops[-4:]):+.3f} mV")
@@ -191,7 +200,7 @@ def main():
     print(f"cal_code = {found['code']}")
     print(f"fail = {found['fail']}")
     print(f"code_offset_codes = {abs(found['code'] - trim)}")
-    print(f"* {found['periods']} periods, cal_en from {1e6 * found['enable']:.3f} us, done at "
+    print(f"* {found['periods']} periods, {len(found['decisions'])} decisions, cal_en from {1e6 * found['enable']:.3f} us, done at "
           f"{1e6 * found['finish']:.3f} us")
     print(f"cal_time_us = {1e6 * (found['finish'] - found['start']):.3f}")
     skew, where = found["skew"]

@@ -185,6 +185,8 @@ module hq_cal #(
     // CLOCKS TO THE FILTER
     // inj, injb, az and cmp_clk come from one bank on one edge, so the sampling instants sit at
     // fixed eighths of the injection's period. en rises with the first edges of inj and az.
+    // az runs through the wait as well, so LP sees one load from the first period on; the
+    // latch fires in decision periods only.
     logic [2:0] phase_next;
     logic       run_next;
     assign run_next   = begin_search || (searching && !manual && !finish);
@@ -197,7 +199,7 @@ module hq_cal #(
             inj     <= run_next && !phase_next[2];
             injb    <= run_next && phase_next[2];
             az      <= run_next && (phase_next[2:1] == 2'b00);
-            cmp_clk <= run_next && (phase_next == 3'd6);
+            cmp_clk <= run_next && deciding && (phase_next == 3'd6);
         end
 
     assign fc = manual ? fc_in : code;

@@ -9,9 +9,11 @@ XF inp inn bpp bpn lpp lpn vcm iref fc6 fc5 fc4 fc3 fc2 fc1 fc0 qc3 qc2 qc1 qc0 
 * LOGIC
 * hq_cal runs in Icarus through d_cosim, whose model line the deck gives (hq_cal_logic), since
 * it names the compiled file. The vectors go most significant bit first.
-Ain [clk rst_n pd start manual fc_in6 fc_in5 fc_in4 fc_in3 fc_in2 fc_in1 fc_in0 cmp_q]
-+ [d_clk d_rst_n d_pd d_start d_manual d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_cmp] hq_cal_pins_in
-Alogic [d_clk d_rst_n d_pd d_start d_manual d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_cmp]
+* clk is an event node: the 16 MHz clock reaches only the logic, and as an analog source through
+* a bridge it would force four time points a cycle on the whole filter.
+Ain [rst_n pd start manual fc_in6 fc_in5 fc_in4 fc_in3 fc_in2 fc_in1 fc_in0 cmp_q]
++ [d_rst_n d_pd d_start d_manual d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_cmp] hq_cal_pins_in
+Alogic [clk d_rst_n d_pd d_start d_manual d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_cmp]
 + [d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0 d_inj d_injb d_az d_cmp_clk d_en d_done d_fail] hq_cal_logic
 Aout [d_fc6 d_fc5 d_fc4 d_fc3 d_fc2 d_fc1 d_fc0 d_inj d_injb d_az d_cmp_clk d_en d_done d_fail]
 + [o_fc6 o_fc5 o_fc4 o_fc3 o_fc2 o_fc1 o_fc0 o_inj o_injb o_az o_cmp_clk o_en done fail] hq_cal_pins_out

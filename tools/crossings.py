@@ -43,7 +43,13 @@ FIGURES = {
     "bias": ["bias_margin_mv", "qdac_err_pct"],
     "cmloop": ["pm_lp_deg", "pm_bp_deg"],
 }
-WORST = {"pm_lp_deg": min, "pm_bp_deg": min}  # every case is printed, and the table keeps the worst
+# the closed-loop calibration, run on its own by make crossings_cal
+CALIBRATION = {
+    "calloop": ["done", "fail", "cal_code", "fc_code", "fp_cal_mhz", "cal_time_us", "skew_ns", "lp_amp_mv",
+                "tone_uv"],
+}
+# every case is printed, and the table keeps the worst
+WORST = {"pm_lp_deg": min, "pm_bp_deg": min, "lp_amp_mv": min}
 
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<point>[^:\n]*): (?P<body>.*)$", re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -238,7 +244,12 @@ def main(argv=None):
     parser.add_argument("--only", help="crossings to run, with commas between them")
     parser.add_argument("--jobs", type=int, default=3, help="runs side by side")
     parser.add_argument("--timeout", type=float, default=3600, help="seconds allowed for each run")
+    parser.add_argument("--calibration", action="store_true",
+                        help="run the closed-loop calibration in place of tune, dist, bias and cmloop")
     args = parser.parse_args(argv)
+    if args.calibration:
+        FIGURES.clear()
+        FIGURES.update(CALIBRATION)
 
     chosen = CROSSINGS
     if args.only:
