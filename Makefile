@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all setup response tables layout model logic rules check test signoff sim plots crossings crossings_cal cal_dies records clean
+.PHONY: all setup response tables layout model logic synth gates rules check test signoff sim plots crossings crossings_cal cal_dies records clean
 
-all: tables layout build/cmloop/heiquad_cmbreak.spice model logic
+all: tables layout build/cmloop/heiquad_cmbreak.spice model logic synth gates
 
 # the Python packages that the project imports
 setup:
@@ -35,20 +35,57 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 logic: build/logic/hq_cal_cosim.vvp
 
-build/logic/sg13g2_lgcp_1.v: $(STDCELL)/verilog/sg13g2_stdcell.v
+# the two kit cells that hq_cal instantiates, the clock's stop and its gate, out of the kit's Verilog,
+# which Icarus cannot read whole
+KIT_CELLS := sg13g2_and2_1 sg13g2_lgcp_1
+
+build/logic/kit_cells.v: $(STDCELL)/verilog/sg13g2_stdcell.v
 	mkdir -p build/logic
-	awk '/^`timescale/ {scale = $$0; next} \
-	     /^module sg13g2_lgcp_1 / {keep = 1; print scale; print "`celldefine"} \
+	awk -v cells="$(KIT_CELLS)" 'BEGIN {split(cells, list, " "); for (i in list) wanted[list[i]] = 1} \
+	     /^`timescale/ {scale = $$0; next} \
+	     /^module / && ($$2 in wanted) {keep = 1; print scale; print "`celldefine"} \
 	     keep {print} \
-	     /^endmodule/ {if (keep) print "`endcelldefine"; keep = 0}' $< > $@
-	grep -q "^module sg13g2_lgcp_1 " $@
+	     /^endmodule/ {if (keep) print "`endcelldefine"; keep = 0}' $< > $@.tmp
+	for cell in $(KIT_CELLS); do grep -q "^module $$cell " $@.tmp || { echo "$$cell is not in the kit's Verilog"; exit 1; }; done
+	mv $@.tmp $@
 
 # Icarus 12 compiles the clock gate too, but its latch then never passes the clock.
-build/logic/hq_cal_cosim.vvp: rtl/hq_cal.sv benches/hq_cal_cosim.sv build/logic/sg13g2_lgcp_1.v
+build/logic/hq_cal_cosim.vvp: rtl/hq_cal.sv benches/hq_cal_cosim.sv build/logic/kit_cells.v
 	iverilog -V 2>&1 | head -1 | grep -Eq "version (1[3-9]|[2-9][0-9])" || \
 	    { echo "Icarus Verilog 13 or later must come first on PATH"; exit 1; }
-	iverilog -g2012 -o $@ benches/hq_cal_cosim.sv rtl/hq_cal.sv build/logic/sg13g2_lgcp_1.v \
+	iverilog -g2012 -o $@ benches/hq_cal_cosim.sv rtl/hq_cal.sv build/logic/kit_cells.v \
 	    $(STDCELL)/verilog/sg13g2_udp.v
+
+# hq_cal mapped on the kit's typical library. The clock's stop and gate are instantiated in the RTL
+# and kept as cells, since the Liberty is read with -lib. make fails when either is missing.
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+SYNTH_SCRIPT := read_liberty -lib $(LIBERTY); read_slang rtl/hq_cal.sv; synth -top hq_cal; \
+    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; check -assert; \
+    tee -q -o build/logic/hq_cal_stat.txt stat -liberty $(LIBERTY); \
+    write_verilog -noattr build/logic/hq_cal_gates.v.tmp
+
+synth: build/logic/hq_cal_gates.v
+
+build/logic/hq_cal_gates.v: rtl/hq_cal.sv Makefile
+	mkdir -p build/logic
+	yosys -q -l build/logic/hq_cal_synth.log -p '$(SYNTH_SCRIPT)'
+	awk '$$NF == "cells" {cells = $$1} \
+	     $$NF ~ /^sg13g2_s?df/ {flops += $$1} \
+	     $$NF == "sg13g2_lgcp_1" {gates = $$1} \
+	     END {printf "hq_cal: %d cells, %d flip-flops, %d clock gate\n", cells, flops, gates; \
+	          if (cells == 0 || gates != 1) {print "hq_cal: the clock-gating cell sg13g2_lgcp_1 is missing"; exit 1}}' \
+	    build/logic/hq_cal_stat.txt
+	grep -q "^  sg13g2_lgcp_1 clock_gate (" $@.tmp
+	grep -q "^  sg13g2_and2_1 clock_stop (" $@.tmp
+	mv $@.tmp $@
+
+# the gates as a SPICE subcircuit on the kit's standard cells, for the transistor-level benches
+gates: build/logic/hq_cal_gates.spice
+
+build/logic/hq_cal_gates.spice: tools/gates_spice.py build/logic/hq_cal_gates.v
+	$(PYTHON) tools/gates_spice.py build/logic/hq_cal_gates.v \
+	    --cells $(STDCELL)/spice/sg13g2_stdcell.spice --subckt hq_cal_gates --out $@
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the corners that size the cells
 tables: build/gmid/tt.csv
@@ -121,7 +158,7 @@ cal_dies: all
 
 # long records from the model, outside CI: tuning maps, distortion sweeps, noise shares (doc/records)
 records: all
-	$(PYTHON) tools/records.py maps sweeps noise
+	$(PYTHON) tools/records.py maps sweeps noise cal
 
 clean:
 	rm -rf build

@@ -252,7 +252,9 @@ module hq_cal_tb;
     bit idle_on = 1'b0, gclk_on = 1'b0;
     int idle_changes = 0;
     always @(inner, outputs) if (idle_on) idle_changes++;
+    // the search's clock stops in every idle state, and the running clock too in pd
     always @(dut.gclk) if (gclk_on) idle_changes++;
+    always @(dut.rclk) if (gclk_on && pd) idle_changes++;
 
     task automatic watch_idle(input int which, input int count, input bit with_gclk, input string state);
         @(posedge clk);
@@ -443,7 +445,7 @@ module hq_cal_tb;
         $display("targets: longest time from start to done %0.4f us", longest / 1000.0);
 
         // IDLE AFTER DONE
-        watch_idle(IDLE, 1100, 1'b0, "after done");
+        watch_idle(IDLE, 1100, 1'b1, "after done");
 
         // DECISION WINDOW
         mode = SCRIPT;
@@ -537,7 +539,7 @@ module hq_cal_tb;
         pulse_start;
         clocks_to_search(count, 400);
         if (count >= 0 || done !== 1'b1) miss(MANUAL, "start taken in manual");
-        watch_idle(IDLE, 1100, 1'b0, "in manual");
+        watch_idle(IDLE, 1100, 1'b1, "in manual");
         after_edge;
         manual = 1'b0;
         #0.001;
@@ -559,7 +561,7 @@ module hq_cal_tb;
         if (!clocks_low() || done !== 1'b0)
             miss(MANUAL, $sformatf("inj injb az cmp_clk en %b done %b after one edge in manual",
                                    clocks_out, done));
-        watch_idle(MANUAL, 1100, 1'b0, "after an abort by manual");
+        watch_idle(MANUAL, 1100, 1'b1, "after an abort by manual");
         after_edge;
         manual = 1'b0;
         clocks_wait(10);

@@ -109,28 +109,34 @@ Review of the modes plan
 ==== ======== ============================================ ====================================== ======================================
 id   severity failing case                                 fix                                    covered by
 ==== ======== ============================================ ====================================== ======================================
-M1   high     LP's DC offset (sigma 10.5 mV) is far above  the decision is sign(V(3T/4) -         rows cmp_offset (sigma over 20 dies,
-              the few mV a code step moves LP's sample     V(T/4)) through coupling capacitors    tt), cmp_offset_typ, and the
-                                                           and an auto-zeroed preamplifier        cal_mc_* rows on 3 dies at ss_cold
-                                                                                                  with LP's offset; the fail flag comes
-                                                                                                  with the logic
+M1   high     LP's DC offset (sigma 10.5 mV) is far above  the decision is sign(V(3T/4) - V(T/4)) rows cmp_offset (sigma over 20 dies,
+              the few mV a code step moves LP's sample     through coupling capacitors and an     tt) and cmp_offset_typ; rows
+                                                           auto-zeroed preamplifier               calloop_mc_* (the closed loop on 3
+                                                                                                  dies at ss_cold with LP's offset); the
+                                                                                                  fail flag in the logic bench (cases
+                                                                                                  fail_tie, fail_low and fail_high, row
+                                                                                                  logic_failures)
 M2   high     a large comparator pair loads LP with 160    small input devices behind coupling    row cmp_load_change (LP's load with
               to 430 fF and its Miller part changes with   capacitors of 24 fF; with en = 0 g1    the clocks running against en = 0,
               en                                           floats as while the clocks run, so LP  the fundamental of the input current,
                                                            sees nearly the same load (C1)         three corners)
-M3   med-high the preamplifier's delay or the routing      inj, injb, az and cmp_clk are edges of rows cal_skew (injection edge against
-              moves the sampling instants (0.08% a ns)     one 16 MHz clock; the switch sets the  the zeroing and latch edges) and
-                                                           first instant. The latch reads the     cmp_lag (when the cell reads its pins
-                                                           preamplifier's late copy, so the       against clk: 1.2 to 1.6 ns at the
-                                                           second instant moves by its delay too  typical code), both within 3 ns; the
-                                                                                                  closed loop's skew comes with the logic
+M3   med-high the preamplifier's delay or the routing      inj, injb, az and cmp_clk are edges of rows calloop_skew and calloop_mc_skew
+              moves the sampling instants (0.08% a ns)     one bank of flip-flops on one 16 MHz   (closed loop: the injection's current
+                                                           clock edge; the switch sets the first  edge against az falling and cmp_clk
+                                                           instant. The latch reads the           rising in every period of the search,
+                                                           preamplifier's late copy, so the       3 ns) and cmp_lag; the logic bench's
+                                                           second instant moves by its delay too  case edges (one clock edge, fixed
+                                                                                                  phases)
 M4   high     in power-down the CM divider draws 1.3 uA at PMOS switch at the divider's top;      rows pd_current (1 uA) and
               tt and 2.2 uA at ff_hot                      every gate line clamped to its off     pd_current_tt (50 nA) of the
                                                            rail; the static paths are listed in   pdcurrent bench, row wakeup (20 us at
                                                            hq_bias                                fc 0 and 127)
-M5   med-high the logic had no pd input and no idle state, pd input and idle state in hq_cal      not built yet: hq_cal and the closed
-              so edges at 2.0 MHz would stay on BP after                                          loop stand on signoff/pending
-              done
+M5   med-high the logic had no pd input and no idle state, pd input and idle state in hq_cal      row calloop_tone (2.0 MHz at BP and LP
+              so edges at 2.0 MHz would stay on BP after   (divider stopped, inj, injb, az,       with clk running after done, 20 uV);
+              done                                         cmp_clk and en at 0 after done, in     the logic bench's cases idle, pd and
+                                                           manual and in pd); pd aborts without   manual (row logic_failures); rows
+                                                           done; start is taken 320 clocks after  pd_clk_current and pd_clk_current_tt
+                                                           pd falls                               (pdclk bench)
 ==== ======== ============================================ ====================================== ======================================
 
 The CM loops are run at qc = 0, qc_typ and 15 (R7) in the cmloop bench, with fc = 0, fc_typ and
@@ -157,9 +163,15 @@ C2   medium   the PMOS latch-input reset switches never    transmission gates wi
 C3   medium   the preamplifier's tails were 88 mV in       tails 60 um wide and vb from an 8/4 um row cmp_tail_margin (0 mV), cmp_reset
               triode at ss_cold, fc 127                    diode at 1/12 of the mirror's current  bench at fc 0, 45 and 127 at every
                                                                                                   corner
-C4   low      the cal bench solved its operating point     cal_en rises with the first edges of   the cal bench; the closed loop comes
-              with cal_en = 1                              inj and az, from an operating point    with the logic
-                                                           with every level low
-C5   medium   40 clock pins at 16 MHz in power-down draw   the logic gates its own clock with pd  not built yet: hq_cal and the closed
-              about 2.4 uA against the 1 uA budget                                                loop stand on signoff/pending
+C4   low      the cal bench solved its operating point     cal_en rises with the first edges of   the calloop bench, whose operating
+              with cal_en = 1                              inj and az, from an operating point    point has every level low and whose
+                                                           with every level low                   logic raises cal_en with inj and az
+                                                                                                  (logic bench, case edges); the cal
+                                                                                                  record
+C5   medium   40 clock pins at 16 MHz in power-down draw   hq_cal gates its own clock with pd at  rows pd_clk_current (1 uA) and
+              about 2.4 uA against the 1 uA budget         its input through the kit's            pd_clk_current_tt (50 nA), pdclk
+                                                           sg13g2_lgcp_1                          bench: the filter and the synthesised
+                                                                                                  hq_cal on transistors in pd with clk
+                                                                                                  at 16 MHz; the logic bench's case idle
+                                                                                                  watches the gated clock in pd
 ==== ======== ============================================ ====================================== ======================================

@@ -9,7 +9,8 @@ from heiquad import sim
 TESTBENCH = "benches/hq_cal_tb.sv"
 RTL = "rtl/hq_cal.sv"
 STDCELL = sim.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-GATE = "sg13g2_lgcp_1"
+# the kit cells that hq_cal instantiates: the clock's stop and its gate
+CELLS = ("sg13g2_and2_1", "sg13g2_lgcp_1")
 TIMEOUT = 300  # seconds; the run takes a few
 
 # as the testbench prints them
@@ -31,29 +32,34 @@ CASES = (
 )
 
 
-def gate_cell(library):
-    """The clock-gating cell alone out of the kit's Verilog library, as the Makefile's awk takes it.
+def kit_cells(library):
+    """hq_cal's kit cells out of the kit's Verilog library, as the Makefile's awk takes them.
 
-    Icarus cannot parse the library as a whole (ifnone paths), so the cell is written with the
+    Icarus cannot parse the library as a whole (ifnone paths), so each cell is written with the
     library's last `timescale before it and inside `celldefine.
     """
-    scale, kept, keep = "", [], False
+    scale, kept, keep, found = "", [], False, []
     for line in library.splitlines():
         if line.startswith("`timescale"):
             scale = line
             continue
-        if line.startswith(f"module {GATE} "):
+        words = line.split()
+        if words[:1] == ["module"] and keep:
+            raise sim.SimError(f"module {found[-1]} has no endmodule in the kit's Verilog library")
+        if words[:1] == ["module"] and len(words) > 1 and words[1] in CELLS:
             keep = True
+            found.append(words[1])
             kept += [scale, "`celldefine"]
         if keep:
             kept.append(line)
         if line.startswith("endmodule") and keep:
             kept.append("`endcelldefine")
             keep = False
-    if not kept:
-        raise sim.SimError(f"no module {GATE} in the kit's Verilog library")
     if keep:
-        raise sim.SimError(f"module {GATE} has no endmodule in the kit's Verilog library")
+        raise sim.SimError(f"module {found[-1]} has no endmodule in the kit's Verilog library")
+    missing = [cell for cell in CELLS if cell not in found]
+    if missing:
+        raise sim.SimError(f"no module {', '.join(missing)} in the kit's Verilog library")
     return "\n".join(kept) + "\n"
 
 
@@ -118,8 +124,8 @@ def main():
         if not path.is_file():
             raise sim.SimError(f"{path} is missing")
 
-    gate = folder / f"{GATE}.v"
-    gate.write_text(gate_cell(library.read_text()))
+    gate = folder / "kit_cells.v"
+    gate.write_text(kit_cells(library.read_text()))
     run(["iverilog", "-g2012", "-s", "hq_cal_tb", "-o", "hq_cal_tb.vvp",
          str(sim.ROOT / TESTBENCH), str(sim.ROOT / RTL), str(gate), str(primitives)], folder, "iverilog")
     output = run(["vvp", "-n", "hq_cal_tb.vvp"], folder, "vvp")

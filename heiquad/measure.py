@@ -322,6 +322,22 @@ def window_mean(t, v, t0, t1):
     return float(np.dot(w, y) / w.sum())
 
 
+def window_average(t, v, t0, t1):
+    """Time average of v over [t0, t1] on the simulator's own time points (the trapezoid over every
+    step, the ends interpolated), so that a spike narrower than the average step counts in full,
+    as a supply current's edges do."""
+    t, v = _time_series(t, v)
+    t0, t1 = _number(t0, "t0"), _number(t1, "t1")
+    if not t1 > t0:
+        raise MeasureError(f"window [{t0:.9g}, {t1:.9g}] s is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window [{t0:.9g}, {t1:.9g}] s is outside the data [{t[0]:.9g}, {t[-1]:.9g}] s")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (t1 - t0))
+
+
 def decay_ratio(t, v, t_kick, early=(0.5e-6, 2.5e-6), late=(9e-6, 11e-6)):
     """Late-over-early rms of v after a kick at t_kick: under 1 for a decaying ring.
 

@@ -24,17 +24,23 @@ module hq_cal #(
     output logic       fail
 );
 
-    // CLOCK GATE
-    // pd stops the clock at the input, so no flip-flop toggles in power-down with clk running.
-    logic gclk;
-    sg13g2_lgcp_1 clock_gate (.GCLK(gclk), .CLK(clk), .GATE(!pd));
+    // CLOCKS
+    // In pd a static AND holds the clock low at the input, so that nothing toggles with clk
+    // running: the gating cell's own two clock inverters would draw 227 nA at tt (C5). pd is
+    // asynchronous to clk, so an edge of pd may cut or start one clock pulse short; it reaches
+    // flip-flops that hold (code, done, fail) or that pd clears, whose release is synchronized.
+    // The kit's clock-gating cell behind it stops the search's clock between calibrations, so in
+    // the idle state only the four flip-flops on rclk run, which watch start and the release.
+    logic rclk, gclk, clock_on;
+    sg13g2_and2_1 clock_stop (.X(rclk), .A(clk), .B(!pd));
+    sg13g2_lgcp_1 clock_gate (.GCLK(gclk), .CLK(rclk), .GATE(clock_on));
 
     // RESETS
-    // pd clears the search at once and is released on the gated clock. The code, done and fail
+    // pd clears the search at once and is released on the running clock. The code, done and fail
     // are cleared by rst_n only, so a calibrated code survives power-down.
     logic clear_n, run_n_meta, run_n;
     assign clear_n = rst_n && !pd;
-    always_ff @(posedge gclk or negedge clear_n)
+    always_ff @(posedge rclk or negedge clear_n)
         if (!clear_n) {run_n, run_n_meta} <= 2'b00;
         else              {run_n, run_n_meta} <= {run_n_meta, 1'b1};
 
@@ -87,17 +93,24 @@ module hq_cal #(
     assign begin_search = !searching && request && wake_done && !manual;
 
     // WAKE COUNT AND START REQUEST
-    always_ff @(posedge gclk or negedge run_n)
+    // start is watched on the running clock; the search's clock runs while the wake count runs,
+    // a request waits or a search goes on. clock_on comes from flip-flops only, so it is settled
+    // long before the gating cell's latch closes.
+    always_ff @(posedge rclk or negedge run_n)
         if (!run_n) begin
-            wake_count <= '0;
             start_seen <= 1'b0;
             request    <= 1'b0;
         end else begin
-            if (!wake_done) wake_count <= wake_count + 9'd1;
             start_seen <= start;
             if (manual || begin_search) request <= 1'b0;
             else if (start && !start_seen && !searching) request <= 1'b1;
         end
+
+    always_ff @(posedge gclk or negedge run_n)
+        if (!run_n) wake_count <= '0;
+        else if (!wake_done) wake_count <= wake_count + 9'd1;
+
+    assign clock_on = !wake_done || request || searching;
 
     // SEARCH
     always_ff @(posedge gclk or negedge run_n)

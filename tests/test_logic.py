@@ -56,9 +56,12 @@ def test_case_twice_or_no_total():
         bench_logic.failures_of("")
 
 
-# ---------------------------------------------------------------- GATE CELL
+# ---------------------------------------------------------------- KIT CELLS
 
 LIBRARY = """`timescale 1ns/10ps
+module sg13g2_and2_1 (X, A, B);
+\tand (X, A, B);
+endmodule
 module sg13g2_inv_1 (Y, A);
 endmodule
 `timescale 1ns/1ps
@@ -70,14 +73,21 @@ endmodule
 """
 
 
-def test_gate_cell_alone():
-    assert bench_logic.gate_cell(LIBRARY) == (
+def test_kit_cells_alone():
+    # each cell under the timescale before it; the others left out
+    assert bench_logic.kit_cells(LIBRARY) == (
+        "`timescale 1ns/10ps\n`celldefine\nmodule sg13g2_and2_1 (X, A, B);\n\tand (X, A, B);\nendmodule\n"
+        "`endcelldefine\n"
         "`timescale 1ns/1ps\n`celldefine\nmodule sg13g2_lgcp_1 (GCLK, CLK, GATE);\n"
         "\tand (GCLK, CLK, GATE);\nendmodule\n`endcelldefine\n")
 
 
-def test_gate_cell_missing_or_cut():
-    with pytest.raises(SimError, match="no module"):
-        bench_logic.gate_cell(LIBRARY.replace("sg13g2_lgcp_1 ", "sg13g2_lgcp_4 "))
-    with pytest.raises(SimError, match="endmodule"):
-        bench_logic.gate_cell(LIBRARY.split("\tand")[0])
+def test_kit_cells_missing_or_cut():
+    with pytest.raises(SimError, match="no module sg13g2_lgcp_1"):
+        bench_logic.kit_cells(LIBRARY.replace("sg13g2_lgcp_1 ", "sg13g2_lgcp_4 "))
+    with pytest.raises(SimError, match="no module sg13g2_and2_1"):
+        bench_logic.kit_cells(LIBRARY.replace("sg13g2_and2_1 ", "sg13g2_and2_2 "))
+    with pytest.raises(SimError, match="sg13g2_lgcp_1 has no endmodule"):
+        bench_logic.kit_cells(LIBRARY.split("\tand (GCLK")[0])
+    with pytest.raises(SimError, match="sg13g2_and2_1 has no endmodule"):
+        bench_logic.kit_cells(LIBRARY.replace("\tand (X, A, B);\nendmodule\n", "", 1))

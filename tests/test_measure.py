@@ -17,6 +17,7 @@ from heiquad.measure import (
     sat_margin,
     tone_amplitude,
     tone_ratio_db,
+    window_average,
     window_mean,
     worst_decay,
 )
@@ -490,3 +491,47 @@ def test_window_mean_refuses_garbled_data():
     v[50] = np.nan
     with pytest.raises(MeasureError):
         window_mean(t, v, 1e-6, 9e-6)
+
+
+# ------------------------------------------------------------- window_average
+
+
+def test_window_average_counts_a_narrow_spike_in_full():
+    # 1 nA of leakage and, once every 62.5 ns, a 10 ps triangle of 1 mA peak: 5 fC a clock,
+    # 80 nA at 16 MHz; 16 clocks in the window from 1 us to 2 us
+    t, v = [0.0], [1e-9]
+    for k in range(40):
+        edge = k * 62.5e-9 + 10e-9
+        t += [edge, edge + 5e-12, edge + 10e-12]
+        v += [1e-9, 1e-3 + 1e-9, 1e-9]
+    t.append(2.6e-6)
+    v.append(1e-9)
+    assert window_average(t, v, 1e-6, 2e-6) == pytest.approx(81e-9, rel=1e-6)
+    assert window_average(t, [-x for x in v], 1e-6, 2e-6) == pytest.approx(-81e-9, rel=1e-6)
+
+
+def test_window_average_interpolates_the_ends():
+    t = [0.0, 1.0, 3.0]
+    v = [0.0, 2.0, 2.0]
+    # from 0.5 (v 1) to 1 (v 2): 0.75; from 1 to 3: 4
+    assert window_average(t, v, 0.5, 3.0) == pytest.approx(4.75 / 2.5)
+    assert window_average(t, v, 0.0, 1.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("t0, t1", [(5e-6, 5e-6), (8e-6, 12e-6), (6e-6, 2e-6), (-1e-6, 2e-6)])
+def test_window_average_refuses_an_empty_or_outside_window(t0, t1):
+    t = np.linspace(0.0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        window_average(t, np.zeros_like(t), t0, t1)
+
+
+def test_window_average_refuses_garbled_data():
+    t = np.linspace(0.0, 10e-6, 101)
+    v = np.zeros_like(t)
+    v[50] = np.nan
+    with pytest.raises(MeasureError):
+        window_average(t, v, 1e-6, 9e-6)
+    with pytest.raises(MeasureError):
+        window_average(t[::-1], np.zeros_like(t), 1e-6, 9e-6)
+    with pytest.raises(MeasureError):
+        window_average(t, np.zeros(50), 1e-6, 9e-6)

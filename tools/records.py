@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Long records outside CI: tuning maps, distortion sweeps and noise shares from the model.
+"""Long records outside CI: tuning maps, distortion sweeps and noise shares from the model, and the
+calibration's decisions at five codes on transistors.
 
 Each record runs one command bench through signoff sim at the three corners (maps at the
 crossings too) and gathers the CSV files that the bench writes into doc/records/.
@@ -24,11 +25,13 @@ crossings.FIGURES.update({
     "sweeps": ["hd3_model_dbc", "hd3_transistors_dbc", "im3_model_dbc", "im3_transistors_dbc"],
     "noise": ["noise_uvrms", "noise_without_xg4_uvrms", "gain_without_xg4_db", "model_noise_uvrms",
               "model_noise_without_xg4_uvrms"],
+    "cal": ["fc_code", "wrong_decisions", "change_offset_codes", "fp_cal_mhz", "skew_ns", "lp_amp_mv"],
 })
 RECORDS = {
     "maps": (CORNERS + crossings.CROSSINGS, {"map.csv": "tuning_map.csv", "checks.csv": "tuning_checks.csv"}),
     "sweeps": (CORNERS, {"sweeps.csv": "distortion.csv"}),
     "noise": (CORNERS, {"noise.csv": "noise.csv"}),
+    "cal": (CORNERS, {}),
 }
 
 
