@@ -40,9 +40,9 @@ Rfcin1 clow fc_in1 1k
 Rfcin0 clow fc_in0 1k
 .model hq_cal_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]"""
 
-# pd high and the reference current off, as the receiver switches its bias generator with pd
-ANALOG_RUN = """.options klu gmin=1e-11
-.control
+# pd high and the reference current off, as the receiver switches its bias generator with pd.
+# The default solver: with KLU the operating point in pd fails its gmin and source stepping.
+ANALOG_RUN = """.control
 let level = @vsup[dc]
 alter vpd dc = $&level
 alter iref dc = 0
