@@ -310,6 +310,117 @@ normal operation. With g1 floating, its DC is what the last az left and then wha
 with 200 mV at 2 MHz on the pins the off switch starts to conduct as g1 swings below vss, so the
 node settles just above that, and HD3 at tt stays at -57.6 dBc.
 
+Calibration
+-----------
+
+hq_cal (``rtl/hq_cal.sv``) finds the fp code on the chip from the receiver's 16 MHz clock. It
+divides the clock by 8 into the 2.0 MHz reference, runs a successive approximation over fc from
+its MSB, and for each bit waits for the filter to settle, takes rounds of six decisions from hq_cmp
+and keeps the bit on a majority of 1 (fp below f_ref). heiquad_cal (``spice/heiquad_cal.spice``)
+is heiquad with hq_cal driving fc and the calibration pins. In decks the logic runs in Icarus
+through d_cosim, behind bridges that stand for its input and output cells (a threshold at vdd/2
+on the way in, 0.3 ns edges behind 1 kohm on the way out) and 15 fF of wire on each calibration
+line.
+
+============== ========= =============================================================
+pin            direction function
+============== ========= =============================================================
+clk            in        the receiver's 16 MHz clock
+rst_n          in        asynchronous reset, 0 = reset; fc returns to 32
+pd             in        power-down: aborts a calibration, stops every clock, keeps fc
+start          in        a rising edge starts a calibration
+manual         in        1 passes fc_in to fc and aborts a calibration
+fc_in6..0      in        the receiver's own code, used while manual = 1
+fc6..0         out       the code in use, to the filter
+done           out       1 from the end of a calibration until the next start
+fail           out       with done: a bit tied in every round, or the code within 2 of an end
+============== ========= =============================================================
+
+inj, injb, az, cmp_clk and cal_en go to the filter's pins of the same names and cmp_q comes back
+(Calibration cells). A calibration runs as follows, in periods of 500 ns:
+
+=============================== ================================== ==============================
+step                            time                               pins
+=============================== ================================== ==============================
+wake after pd falls or reset    320 clocks (20 us)                 start is held and taken after
+start's rising edge             taken on the next clock            fc = 64, cal_en, inj and az
+                                                                   rise together
+settling wait before bit k      20, 18, 16, 14, 12, 10, 7 periods  inj, injb and az run, no latch
+                                for k = 6 to 0
+decisions on bit k              6 periods a round, up to 4 rounds  cmp_clk at 375 ns of each
+                                when a round ties
+next bit                        at the end of the round            bit k kept or dropped, bit
+                                                                   k - 1 set
+done                            after bit 0, 139 periods (69.5 us) every calibration pin falls;
+                                without ties                       done and fail rise
+=============================== ================================== ==============================
+
+After done, in manual and in pd the divider and the search's clock stop, and inj, injb, az,
+cmp_clk and cal_en stay at 0. A start during a calibration is ignored. In pd a static AND holds
+the clock low at hq_cal's input, ahead of the kit's clock-gating cell (sg13g2_lgcp_1), which
+stops the search's clock between calibrations.
+
+The waits and the decisions are sized from the filter. A trial that moves fp by 2\ :sup:`k` codes
+leaves a transient that decays with 2Q/w0, 3.02 periods at the highest Q (9.5), so it is within a
+tenth of a code after (2Q/w0) ln(10 x 2\ :sup:`k`): 19.5 periods for the MSB and 7.0 for the
+LSB, rounded up. The decisions are sized so that LP half a code from the threshold is decided
+wrongly at most once in a thousand. The calnoise bench takes LP's noise at the latch input by
+.noise with the comparator's zeroed nodes held, refers it to LP's sampled difference
+V(T/4) - V(3T/4) with the weight 4 sin\ :sup:`2`\ (pi f T/2), and adds the kT/C left on g1 (24 fF
+through a gain of 0.74). Run (7):
+
+================================== ========= ========= =========
+figure                             tt        ss_cold   ff_hot
+================================== ========= ========= =========
+sigma of V(T/4) - V(3T/4) (mV)     1.130     0.983     1.292
+half a code at the trim's code     2.32      1.41      3.14
+(mV)
+one decision wrong                 2.0%      7.6%      0.76%
+a bit decided wrongly, 6 a round,  0.0023    0.44      < 5e-5
+ties retried (per thousand)
+================================== ========= ========= =========
+
+Four decisions a round gave 1.7 per thousand at ss_cold (doc/failures.rst, "Decisions a round").
+The last bit rounds down, so code truncation opposes the compression that puts the criterion
+above the small-signal fp (Calibration cells).
+
+The calloop bench runs heiquad_cal on transistors from start to done, then .ac at the code it
+ended on with cal_en = 0 in the same command. Start is raised 3 us after reset, with the logic's
+wake clocked ten times faster until 2.5 us, so the time from start to done is the search's own.
+The tone is read over 8 periods from 12 us after done, with clk running and the input quiet.
+Run (7), and the dies and crossings from the records:
+
+==================================== ============ ========= ========= ========= ============ ============
+figure                               limit        tt        ss_cold   ff_hot    3 dies,      crossings
+                                                                                ss_cold
+==================================== ============ ========= ========= ========= ============ ============
+final code (trim's code)                          32 (32)   44 (45)   22 (22)   DIES_CODE    CROSS_CODE
+distance to the trim's code          1 or less    0         1         0         DIES_OFF     CROSS_OFF
+fp at the final code (MHz)           1.96 to 2.04 2.0004    1.9946    1.9977    DIES_FP      CROSS_FP
+time from start to done (us)         100 or less  69.56     69.56     69.56     DIES_TIME    CROSS_TIME
+sampling skew (ns)                   3 or less    0.152     0.161     0.170     DIES_SKEW    CROSS_SKEW
+LP amplitude, last three bits (mV)   20 to 45     29.0-30.2 24.0-24.4 28.5-32.0 DIES_AMP     CROSS_AMP
+2.0 MHz tone after done (uV)         20 or less   1.10      0.17      1.47                   CROSS_TONE
+done, fail                           1, 0         1, 0      1, 0      1, 0      DIES_DONE    CROSS_DONE
+==================================== ============ ========= ========= ========= ============ ============
+
+DIES_TEXT
+
+.. image:: calibration.png
+
+The code and LP in the tt run of (7). LP's amplitude is about half while the first trial's
+code 64 puts fp 18% above f_ref, and near 30 mV once the trial codes lie within a few codes of
+the final one. After done LP rings down with 2Q/w0, and the tone read 12 us later is what is left
+of that ring-down, since no clock of the logic reaches the filter in the idle state.
+
+At a fixed code fp drifts by about 0.14%/K, so the receiver recalibrates after a temperature
+change of about 7 K, before the drift uses up the 1% left between a calibrated code and the
+2% limit. A calibration takes 70 us and can run whenever the front end is quiet.
+
+PDCLK_TEXT
+
+SYNTH_TEXT
+
 Offsets and errors before and after tuning
 ------------------------------------------
 

@@ -552,3 +552,38 @@ Tried and dropped:
 - The trim search in one ngspice process fed through a pipe saved the netlist's 1.5 s of parsing
   a step, but each new operating point needs gmin stepping again (440 to 760 iterations), and two
   steps saved only 22%. It was not built.
+
+Decisions a round
+-----------------
+
+hq_cal first took four decisions a round. The calnoise bench (signoff sim, schematic-labelled
+netlist as in CI) refers the noise at the latch input to LP's sampled difference
+V(T/4) - V(3T/4), adds the kT/C left on g1, and asks how often a round decides wrongly when LP
+sits half a code from the threshold. With four decisions that was 0.032 per thousand at tt and
+0.0017 at ff_hot, but 1.71 per thousand at ss_cold, where half a code is only 1.41 mV against a
+sigma of 0.98 mV (a single decision is wrong with 7.6%). Six decisions a round bring ss_cold to
+0.44 per thousand, with 2.3e-3 at tt and under 5e-5 at ff_hot. The search grew from 125 to 139
+periods (69.5 us).
+
+Closed loop's CPU time
+----------------------
+
+The first closed loop drove the 16 MHz clock as an analog source through a bridge and fired the
+latch in every period. A 30 us probe at tt took 52 s with the clock as an analog node and 35 s
+with it as an XSPICE event node, since the clock then reaches only the logic. The latch now fires
+in decision periods only, and the logic's 320-clock wake after reset runs on a 160 MHz clock until
+2.5 us, before start is raised. The whole run still took 7.2 minutes at tt and ff_hot, and at
+ss_cold it passed signoff's 30 minutes and was stopped. Two causes, both in the deck's options:
+
+- KLU fails the operating point at ss_cold (singular matrix in XG4, dynamic and true gmin stepping
+  fail), and the transient op that follows crawls. The first 4 us took over 100 s at ss_cold with
+  KLU against 12.4 s with the default solver, which costs 11% at tt (12.3 s against 11.0 s). The
+  pd bench's filter run failed the same way with pd high. Both decks use the default solver now.
+- ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices. Over the first 17 us at tt
+  that gave 9707 time points against 7668 with `set xtrtol=7`, which is the cal bench's own
+  tolerance. The final code, fp, skew, LP's amplitude and the tone at tt came out as before (code
+  32, 2.00036 MHz, skew 0.152 against 0.139 ns, 29.0 to 30.2 mV, 1.10 uV).
+
+A closed loop then takes about 7 minutes at each corner with other runs beside it (trim 20 to 40
+s, transient 364 to 396 s). A 4 ns step cut the points by a further 17% but the time by only 5%,
+and was not taken, since the 3 ns step is the one whose phase error was measured.

@@ -19,13 +19,16 @@ LOGIC_FROM = 1e-6
 LOGIC_STEP = "10n"
 EDGE = 0.3e-9  # the clock driver's edges, as the logic's output bridges make theirs
 
-# The receiver's side in power-down: its clock as events into the logic at 16 MHz from t = 0,
-# reset released at 100 ns, every other input low through 1 kohm.
+# The receiver's side in power-down: its clock as events into the logic, reset released at
+# 100 ns, every other input low through 1 kohm. The clock idles at 1 Hz until 1 us and then runs
+# at 16 MHz: its events during the transient operating point at ss_cold took 595 s against 26 s,
+# and the current read from 40 us moved by 0.5% (0.841 against 0.837 nA).
+CLOCK_FROM = 1e-6
 ANALOG_SOURCES = """Vsp srcp vcm dc 0
 Vsn srcn vcm dc 0
-Vxtalrate rate 0 0
+Vxtalrate rate 0 pwl(0 0 {clock_from:.6g} 0 {clock_edge:.6g} 1)
 Axtal rate clk xtal
-.model xtal d_osc cntl_array=[0 1] freq_array=[16Meg 16Meg] duty_cycle=0.5 init_phase=180
+.model xtal d_osc cntl_array=[0 1] freq_array=[1 16Meg] duty_cycle=0.5 init_phase=180
 Vrst crst 0 pwl(0 0 {reset:.6g} 0 {reset_edge:.6g} {{vdd}})
 Rrst crst rst_n 1k
 Vlow clow 0 0
@@ -109,7 +112,8 @@ def analog_current(folder):
     if not bench_calloop.VVP.is_file():
         raise sim.SimError(f"{bench_calloop.VVP} is missing: run make first")
     name = "pdclk_analog"
-    sources = ANALOG_SOURCES.format(reset=RESET_END, reset_edge=RESET_END + EDGE, vvp=bench_calloop.VVP)
+    sources = ANALOG_SOURCES.format(clock_from=CLOCK_FROM, clock_edge=CLOCK_FROM + EDGE, reset=RESET_END,
+                                    reset_edge=RESET_END + EDGE, vvp=bench_calloop.VVP)
     fc, qc = sim.typical_codes()
     deck = sim.filter_deck("Heiquad calibrated filter in power-down with clk running", ANALOG_RUN.format(stop=ANALOG_STOP, name=name),
                            fc, qc, sources=sources, dut=bench_calloop.DUT,

@@ -7,7 +7,8 @@ lossy integrator ("Generation of Continuous-Time Two Integrator Loop OTA Filter 
 section V) with signal-node swing equalization: XG4 takes 7/8 of the input current back, so the
 bandpass and lowpass nodes both peak near 0 dB instead of at Q. Pin pd switches the filter off,
 and two calibration cells, an injection pair on BP (hq_calinj) and an auto-zeroed comparator on
-LP (hq_cmp), let a logic block find the fp code on the chip from a 2.0 MHz reference.
+LP (hq_cmp), let the calibration logic (hq_cal) find the fp code on the chip from the receiver's
+16 MHz clock. heiquad_cal is the filter with hq_cal driving its code.
 
 ```
                           XG3 (0.8, crossed: damping)
@@ -20,6 +21,11 @@ LP (hq_cmp), let a logic block find the fp code on the chip from a 2.0 MHz refer
  hq_bias: iref, fc6..fc0, qc3..qc0, pd -> vtail, vtq, vcasn, vcase, vload, vcm (pin), vcml
  XCI (hq_calinj): inj, injb, cal_en -> current into bpp or bpn
  XCMP (hq_cmp): lpp/lpn, az, cmp_clk, cal_en -> cmp_q
+
+ heiquad_cal = heiquad + hq_cal:
+   clk (16 MHz), rst_n, pd, start, manual, fc_in6..0, cmp_q
+     -> hq_cal: divide by 8, SAR over fc, 6 decisions a bit
+     -> fc6..0, cal_en, inj, injb, az, cmp_clk (to heiquad), done, fail
 ```
 
 The numbers are unit fingers of one transconductor cell at one current density. Every code pin
@@ -139,7 +145,19 @@ hours:
   inputs are reset through transmission gates, so they settle at every corner. With cal_en = 0
   both draw only leakage and hq_cmp leaves its inputs' far side (g1) floating, as it floats for
   3T/4 of each period while the clocks run, so LP sees about 1.5 fF in use and within 5 fF of
-  that in calibration. The logic that drives them (hq_cal) comes next.
+  that in calibration.
+- Calibration: hq_cal (rtl/hq_cal.sv, synthesisable SystemVerilog) divides the 16 MHz clock by
+  8, sets fc to 64 and walks the seven bits from the MSB. Before each bit's decisions it waits
+  for the filter to settle to a tenth of a code (20 periods at the MSB down to 7 at the LSB), then
+  takes rounds of six decisions and keeps the bit on a majority of 1; a tied round is retried up
+  to four times, and fail rises with done when a bit always ties or the code ends within 2 of an
+  end. Without ties a calibration takes 139 periods, 69.5 us. In pd a static AND stops the clock
+  at hq_cal's input, and the kit's clock-gating cell stops the search's clock between
+  calibrations. Its Icarus testbench (benches/hq_cal_tb.sv) checks every target code, manual,
+  reset, pd and start in the middle of a search, a stopped clock, the fail cases and the idle
+  state, and `make` synthesises it with Yosys onto sg13g2_stdcell. The closed loop (calloop
+  bench) runs heiquad_cal on transistors with hq_cal in Icarus through d_cosim. The datasheet's
+  Calibration section has its timing and results.
 
 ## Layout
 
@@ -184,16 +202,26 @@ The layout (GDS in build/gds) and our rule measurement on it:
     make rules
 
 One bench at one corner while designing: `make sim BENCH=tune CORNER=ss_cold`. The long records
-outside CI (tuning maps, distortion sweeps and noise shares, doc/records.rst) and the datasheet's
-curves from the last signoff run:
+outside CI (tuning maps, distortion sweeps, noise shares and the calibration's decisions at five
+codes, doc/records.rst), the closed loop on 20 mismatch dies at ss_cold and at the crossings, and
+the datasheet's curves from the last signoff run:
 
     make records
+    make cal_dies
+    make crossings_cal
     make plots
+
+hq_cal's gate count on sg13g2_stdcell, and its gates typed out as a SPICE subcircuit for the
+power-down bench:
+
+    make synth gates
 
 ## Tools
 
-The project needs `signoff` (the sign-off command), ngspice with OSDI, OpenVAF (`openvaf`, which
-`make` runs on the model) and the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy,
+The project needs `signoff` (the sign-off command), ngspice with OSDI and XSPICE's d_cosim,
+OpenVAF (`openvaf`, which `make` runs on the model), Icarus Verilog 13 or later first on PATH
+(`iverilog` and `vvp`; version 12 compiles the kit's clock-gating cell into a latch that never
+passes the clock), Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy,
 matplotlib, pytest and gdstk (`make setup`, which `make check` and `make response` call, installs
 the Python packages). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means
 that every failure is on the pending list, which is not a sign-off.
@@ -202,12 +230,13 @@ that every failure is on the pending list, which is not a sign-off.
 
 | folder | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and the top heiquad |
+| spice/ | one hand-written subcircuit a block, the top heiquad and the calibrated top heiquad_cal |
+| rtl/ | the calibration logic hq_cal (SystemVerilog) |
 | layout/ | the gdstk script of the drawn core |
-| benches/ | ngspice decks, the bench environment (dut.inc) and the typical codes (codes.inc) |
+| benches/ | ngspice decks, the bench environment (dut.inc), the typical codes (codes.inc), hq_cal's Icarus testbench and its d_cosim wrapper |
 | model/ | the Verilog-A model of a transconductor cell |
 | heiquad/ | measurement, trim search, block runs, the model filter and command benches (Python) |
-| tools/ | gm/ID tables, the split top for cmloop, plots, crossings, long records, rule measurement |
+| tools/ | gm/ID tables, the split top for cmloop, hq_cal's gates typed out as SPICE, plots, crossings, long records, rule measurement |
 | signoff/ | the filter's configuration, one analog configuration a drawn cell, the locked limits and the pending list |
 | tests/ | pytest, test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | the datasheet, design failures, the design review table, crossings and long records, plots |
