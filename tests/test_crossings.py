@@ -277,3 +277,14 @@ def test_time_out_is_a_failure(tmp_path, monkeypatch):
     assert run.failed
     assert run.problems == ["timed out after 0.5 s"]
     assert run.wall_s < 10
+
+
+def test_command_runs_the_nominal_die_at_the_crossing():
+    crossing = next(c for c in crossings.CROSSINGS if c.name == "ff_hot_low")
+    words = crossings.command(crossing, "calloop", "build/x")
+    assert words[:4] == ["signoff", "sim", crossing.config, "calloop"]
+    assert words[words.index("--corner") + 1] == "ff_hot"
+    assert words[words.index("--samples") + 1] == "0"
+    at = [words[i + 1] for i, word in enumerate(words) if word == "--at"]
+    assert at == ["temp=85", "vdd=1.08"]
+    assert words[-2:] == ["--out", "build/x"]

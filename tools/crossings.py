@@ -192,7 +192,8 @@ def build_table(runs, limits, started):
 # ---- RUNS ----
 
 def command(crossing, bench, out):
-    words = ["signoff", "sim", crossing.config, bench, "--corner", crossing.corner, "-j", "1"]
+    # the nominal die only: calloop's mismatch rows would add three dies and a second summary line
+    words = ["signoff", "sim", crossing.config, bench, "--corner", crossing.corner, "-j", "1", "--samples", "0"]
     for name, value in crossing.at:
         words += ["--at", f"{name}={value}"]
     return words + ["--out", str(out)]
