@@ -56,11 +56,13 @@ Rfcin1 cfcin fc_in1 1k
 Rfcin0 cfcin fc_in0 1k
 .model hq_cal_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]"""
 
-# reltol 1e-3 and gmin 1e-11 as in the cal bench, whose latch decisions they let through. The
-# default solver, since with KLU the operating point at ss_cold fails its gmin stepping and the run
-# crawls from a transient one. ngspice lowers trtol from 7 to 1 for a deck with XSPICE devices,
-# which costs a quarter more time points over the logic's edges; xtrtol keeps the cal bench's 7.
-TRAN = """.options reltol=1e-3 gmin=1e-11
+# reltol 1e-3 as in the cal bench. The default solver, since with KLU the operating point at
+# ss_cold fails its gmin stepping and the run crawls from a transient one. ngspice lowers trtol
+# from 7 to 1 for a deck with XSPICE devices, which costs a quarter more time points over the
+# logic's edges; xtrtol keeps the cal bench's 7. Of 20 mismatch dies at ss_cold, two stopped on
+# 'timestep too small' as a latch fired with gmin 1e-11 and one failed every operating point
+# method: gmin 1e-10 and 1 Tohm from each node to ground let all three through.
+TRAN = """.options reltol=1e-3 gmin=1e-10 rshunt=1e12
 .control
 set xtrtol=7
 set numdgt=15
