@@ -3,8 +3,8 @@ Crossings
 
 The three locked corners pair slow devices with wcs passives and fast devices with bcs passives,
 so their spreads partly cancel. The worst spreads of fp and of the CM window sit at the crossings
-of the specified ranges instead. We run the tune, dist, bias and cmloop benches at five
-crossings, outside CI, and record the results here.
+of the specified ranges instead. We run the tune, dist, bias and cmloop benches, and the closed-loop
+calibration, at five crossings, outside CI, and record the results here.
 
 ============ ======= ======== ======= ====== ==========================================
 crossing     devices passives vdd     temp   configuration and corner
@@ -89,6 +89,29 @@ These figures miss:
 - The peak margin is 23.6 mV at ss_hot_low and 6.6 mV at ff_hot_low against the 30 mV design
   target (the same target is missed at ff_hot, see signoff/pending and doc/failures.rst).
 - The output noise is 336 to 370 uV at every crossing, above the 300 uV of the stretch row.
+
+Closed-loop calibration
+-----------------------
+
+``make crossings_cal`` runs the same script with ``--calibration``, which runs the calloop bench
+in place of the four others, on the nominal die, into ``build/crossings_cal/``. The run started
+at 03:09 UTC on 2026-12-25 on commit 96d7130 (hq_cal in Icarus through d_cosim, the filter on
+transistors with the five drawn cells extracted). All five runs gave their figures:
+
+============ ===== ===== ======== ====== ===== ========= ======
+crossing     final trim  fp       time   skew  LP amp.   tone
+             code  code  (MHz)    (us)   (ns)  (mV, min) (uV)
+============ ===== ===== ======== ====== ===== ========= ======
+ss_hot_low   70    70    2.0021   69.56  0.139 33.67     0.135
+ff_cold_high 10    10    2.0055   69.56  0.153 24.50     3.118
+ff_hot_low   24    24    2.0021   69.56  0.136 28.95     1.044
+tt_bcs       16    17    1.9865   69.56  0.156 24.33     1.847
+tt_wcs       55    55    1.9994   69.56  0.149 32.96     0.620
+============ ===== ===== ======== ====== ===== ========= ======
+
+Every figure meets the calloop rows: done rose and fail stayed low in every run, no bit tied, and
+the loop ended on the trim's code or, at tt_bcs, one below it (fp 0.7% below 2.0 MHz). LP's
+amplitude in the last bits stays between 24.3 and 34.8 mV. Each run took 395 to 419 s of CPU.
 
 Earlier runs
 ------------

@@ -587,3 +587,16 @@ ss_cold it passed signoff's 30 minutes and was stopped. Two causes, both in the 
 A closed loop then takes about 7 minutes at each corner with other runs beside it (trim 20 to 40
 s, transient 364 to 396 s). A 4 ns step cut the points by a further 17% but the time by only 5%,
 and was not taken, since the 3 ns step is the one whose phase error was measured.
+
+Closed loop on mismatch dies
+----------------------------
+
+The first record of 20 dies at ss_cold (``make cal_dies`` on commit 172b12c) lost three dies.
+Dies 8 and 13 stopped on 'timestep too small' at 14.0 and 71.5 us, both as the latch fired, and
+die 20 failed dynamic and true gmin stepping, source stepping and the transient operating point
+(KLU, reltol 1e-4 and 20 stepping steps failed too). With gmin 1e-10 die 8 ran through, with LP
+within 0.013 mV of a run at trtol 1 over the first 16 us, and die 13 ran to the end. Die 20's
+operating point converged only with rshunt 1e12 (1 Tohm from every node to ground, 1 pA at 1 V).
+The bench uses both; the nominal runs at the three corners are compared with the earlier ones in
+the datasheet's Calibration section. In the 17 dies
+that ran, the final code was the trim's in 12, one above it in 4 and one below in 1.
