@@ -218,7 +218,7 @@ module hq_cal_tb;
                 in_search = 1'b0;
                 if (phase != 7) miss(EDGES, $sformatf("done in phase %0d", phase));
             end else if (in_search) begin
-                want = {phase < 4, phase >= 4, phase < 2, phase == 6 && dut.deciding, 1'b1};
+                want = {phase < 4, phase >= 4, phase < 2, phase == 6 && dut.search.deciding, 1'b1};
             end else begin
                 want = '0;
             end
@@ -246,9 +246,10 @@ module hq_cal_tb;
         end
 
     // IDLE WATCH
-    wire [33:0] inner = {dut.phase, dut.bit_index, dut.wait_count, dut.deciding,
-                         dut.decision_count, dut.ones, dut.round, dut.tied, dut.searching,
-                         dut.wake_count, dut.request, dut.run_n, dut.run_n_meta};
+    wire [33:0] inner = {dut.search.phase, dut.search.bit_index, dut.search.wait_count,
+                         dut.search.deciding, dut.search.decision_count, dut.search.ones,
+                         dut.search.round, dut.search.tied, dut.search.searching,
+                         dut.search.wake_count, dut.search.request, dut.run_n, dut.run_n_meta};
     bit idle_on = 1'b0, gclk_on = 1'b0;
     int idle_changes = 0;
     always @(inner, outputs) if (idle_on) idle_changes++;

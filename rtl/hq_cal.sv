@@ -2,9 +2,6 @@
 `timescale 1ns/1ps
 
 module hq_cal #(
-    parameter int DECISIONS = 6,      // decisions a round, even, so that a round can tie
-    parameter int ROUNDS = 4,         // rounds of decisions before a tied bit raises fail
-    parameter int WAKE_CLOCKS = 320,  // 20 us at 16 MHz for the filter to wake from pd
     parameter logic [6:0] RESET_CODE = 7'd32
 ) (
     input  logic       clk,      // 16 MHz reference
@@ -36,13 +33,92 @@ module hq_cal #(
     sg13g2_lgcp_1 clock_gate (.GCLK(gclk), .CLK(rclk), .GATE(clock_on));
 
     // RESETS
-    // pd clears the search at once and is released on the running clock. The code, done and fail
-    // are cleared by rst_n only, so a calibrated code survives power-down.
+    // pd clears the search at once and is released on the running clock, two clocks after pd
+    // falls, when the search's supply is long up. The code, done and fail are cleared by rst_n
+    // only, so a calibrated code survives power-down.
     logic clear_n, run_n_meta, run_n;
     assign clear_n = rst_n && !pd;
     always_ff @(posedge rclk or negedge clear_n)
         if (!clear_n) {run_n, run_n_meta} <= 2'b00;
         else              {run_n, run_n_meta} <= {run_n_meta, 1'b1};
+
+    // SEARCH
+    // The search has a supply of its own (vdd_search), which a header switch turns off in pd.
+    logic       search_clock_on, search_inj, search_injb, search_az, search_cmp_clk, search_en;
+    logic       search_load, search_done, search_fail;
+    logic [6:0] search_code;
+
+    logic [6:0] code;
+
+    hq_cal_search search (
+        .rclk, .gclk, .run_n, .start, .manual, .cmp, .code,
+        .clock_on(search_clock_on), .inj(search_inj), .injb(search_injb), .az(search_az),
+        .cmp_clk(search_cmp_clk), .en(search_en),
+        .load(search_load), .code_next(search_code), .done_next(search_done), .fail_next(search_fail)
+    );
+
+    // ISOLATION
+    // Every line out of the search passes an AND with run_n, which pd clears at once and which
+    // rises two clocks after pd falls. A powered-down search's floating outputs then reach neither
+    // the filter nor an always-on gate, and the gating cell's GATE is held low while the search's
+    // supply comes up and its flip-flops leave reset.
+    localparam int LINES = 16;
+    logic [LINES-1:0] from_search, isolated;
+    logic             load, done_next, fail_next;
+    logic [6:0]       code_next;
+    assign from_search = {search_clock_on, search_inj, search_injb, search_az, search_cmp_clk,
+                          search_en, search_load, search_code, search_done, search_fail};
+    for (genvar line = 0; line < LINES; line++) begin : isolation
+        sg13g2_and2_1 gate (.X(isolated[line]), .A(from_search[line]), .B(run_n));
+    end
+    assign {clock_on, inj, injb, az, cmp_clk, en, load, code_next, done_next, fail_next} = isolated;
+
+    // CODE, DONE AND FAIL
+    // The search's load strobe gates their clock, since one clock gate leaks less than a hold
+    // multiplexer on each flip-flop. In pd the strobe is isolated low, so no edge reaches them.
+    logic code_clock;
+    sg13g2_lgcp_1 code_gate (.GCLK(code_clock), .CLK(gclk), .GATE(load));
+
+    always_ff @(posedge code_clock or negedge rst_n)
+        if (!rst_n) begin
+            code <= RESET_CODE;
+            done <= 1'b0;
+            fail <= 1'b0;
+        end else begin
+            code <= code_next;
+            done <= done_next;
+            fail <= fail_next;
+        end
+
+    assign fc = manual ? fc_in : code;
+
+endmodule
+
+
+// The search, on its switched supply, held in reset by run_n.
+module hq_cal_search #(
+    parameter int DECISIONS = 6,      // decisions a round, even, so that a round can tie
+    parameter int ROUNDS = 4,         // rounds of decisions before a tied bit raises fail
+    parameter int WAKE_CLOCKS = 320   // 20 us at 16 MHz for the filter to wake from pd
+) (
+    input  logic       rclk,
+    input  logic       gclk,
+    input  logic       run_n,
+    input  logic       start,
+    input  logic       manual,
+    input  logic       cmp,
+    input  logic [6:0] code,
+    output logic       clock_on,
+    output logic       inj,
+    output logic       injb,
+    output logic       az,
+    output logic       cmp_clk,
+    output logic       en,
+    output logic       load,
+    output logic [6:0] code_next,
+    output logic       done_next,
+    output logic       fail_next
+);
 
     // SETTLING WAIT
     // Periods of 2.0 MHz before the decisions on bit k: a trial that moves fp by 2^k codes
@@ -72,7 +148,6 @@ module hq_cal #(
     logic [2:0] ones;
     logic [1:0] round;
     logic       tied;
-    logic [6:0] code;
 
     assign wake_done = (wake_count == WAKE_CLOCKS[8:0]);
 
@@ -176,24 +251,23 @@ module hq_cal #(
     logic finish;
     assign finish = round_over && !(tie && round != ROUNDS - 1) && bit_index == 0;
 
-    always_ff @(posedge gclk or negedge rst_n)
-        if (!rst_n) begin
-            code <= RESET_CODE;
-            done <= 1'b0;
-            fail <= 1'b0;
-        end else if (begin_search) begin
-            code <= 7'd64;
-            done <= 1'b0;
-            fail <= 1'b0;
-        end else if (round_over && !manual && !(tie && round != ROUNDS - 1)) begin
-            if (!keep) code[bit_index] <= 1'b0;
-            if (bit_index != 0) code[bit_index - 3'd1] <= 1'b1;
-            if (finish) begin
-                done <= 1'b1;
-                fail <= tied || tie
-                     || ({code[6:1], keep} <= 7'd2) || ({code[6:1], keep} >= 7'd125);
-            end
+    logic update;
+    assign update = round_over && !manual && !(tie && round != ROUNDS - 1);
+    assign load = begin_search || update;
+
+    always_comb begin
+        code_next = code;
+        if (begin_search) begin
+            code_next = 7'd64;
+        end else begin
+            if (!keep) code_next[bit_index] = 1'b0;
+            if (bit_index != 0) code_next[bit_index - 3'd1] = 1'b1;
         end
+    end
+
+    assign done_next = finish;
+    assign fail_next = finish && (tied || tie
+                     || ({code[6:1], keep} <= 7'd2) || ({code[6:1], keep} >= 7'd125));
 
     // CLOCKS TO THE FILTER
     // inj, injb, az and cmp_clk come from one bank on one edge, so the sampling instants sit at
@@ -214,7 +288,5 @@ module hq_cal #(
             az      <= run_next && (phase_next[2:1] == 2'b00);
             cmp_clk <= run_next && deciding && (phase_next == 3'd6);
         end
-
-    assign fc = manual ? fc_in : code;
 
 endmodule
