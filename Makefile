@@ -56,35 +56,65 @@ build/logic/hq_cal_cosim.vvp: rtl/hq_cal.sv benches/hq_cal_cosim.sv build/logic/
 	iverilog -g2012 -o $@ benches/hq_cal_cosim.sv rtl/hq_cal.sv build/logic/kit_cells.v \
 	    $(STDCELL)/verilog/sg13g2_udp.v
 
-# hq_cal mapped on the kit's typical library. The clock's stop and gate are instantiated in the RTL
-# and kept as cells, since the Liberty is read with -lib. make fails when either is missing.
+# hq_cal mapped on the kit's typical library in two parts: the search, on its own supply, and the
+# always-on top, which holds it as a black box. The kit cells instantiated in the RTL (the clock's
+# stop and gate, the isolation) are kept, since the Liberty is read with -lib, and make fails when
+# one is missing. The black box carries the search's default parameters, with which its own netlist
+# is made, so they are dropped from the instance, and an override in the RTL fails make.
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+MAP := dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; check -assert
 
-SYNTH_SCRIPT := read_liberty -lib $(LIBERTY); read_slang rtl/hq_cal.sv; synth -top hq_cal; \
-    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; check -assert; \
+SEARCH_SCRIPT := read_liberty -lib $(LIBERTY); read_slang rtl/hq_cal.sv --top hq_cal_search; \
+    synth -top hq_cal_search; $(MAP); \
+    tee -q -o build/logic/hq_cal_search_stat.txt stat -liberty $(LIBERTY); \
+    write_verilog -noattr build/logic/hq_cal_search_gates.v.tmp
+
+TOP_SCRIPT := read_liberty -lib $(LIBERTY); \
+    read_slang rtl/hq_cal.sv --top hq_cal --blackboxed-module hq_cal_search; \
+    synth -top hq_cal; $(MAP); setparam -unset DECISIONS -unset ROUNDS -unset WAKE_CLOCKS t:hq_cal_search; \
     tee -q -o build/logic/hq_cal_stat.txt stat -liberty $(LIBERTY); \
     write_verilog -noattr build/logic/hq_cal_gates.v.tmp
 
-synth: build/logic/hq_cal_gates.v
+# cells, flip-flops and the named kit cells of a part, from its stat
+COUNT = awk -v part=$(1) -v kept="$(2)" \
+    'BEGIN {split(kept, list, " "); for (i in list) {split(list[i], pair, ":"); want[pair[1]] = pair[2]}} \
+     $$NF == "cells" {cells = $$1} \
+     $$NF ~ /^sg13g2_s?df/ {flops += $$1} \
+     ($$NF in want) {found[$$NF] = $$1} \
+     END {printf "%s: %d cells, %d flip-flops\n", part, cells, flops; status = cells == 0; \
+          for (cell in want) if (found[cell] < want[cell]) {printf "%s: %d of %s, expected %d\n", part, found[cell], cell, want[cell]; status = 1} \
+          exit status}'
 
-build/logic/hq_cal_gates.v: rtl/hq_cal.sv Makefile
+synth: build/logic/hq_cal_gates.v build/logic/hq_cal_search_gates.v
+
+build/logic/hq_cal_search_gates.v: rtl/hq_cal.sv Makefile
 	mkdir -p build/logic
-	yosys -q -l build/logic/hq_cal_synth.log -p '$(SYNTH_SCRIPT)'
-	awk '$$NF == "cells" {cells = $$1} \
-	     $$NF ~ /^sg13g2_s?df/ {flops += $$1} \
-	     $$NF == "sg13g2_lgcp_1" {gates = $$1} \
-	     END {printf "hq_cal: %d cells, %d flip-flops, %d clock gate\n", cells, flops, gates; \
-	          if (cells == 0 || gates != 1) {print "hq_cal: the clock-gating cell sg13g2_lgcp_1 is missing"; exit 1}}' \
-	    build/logic/hq_cal_stat.txt
-	grep -q "^  sg13g2_lgcp_1 clock_gate (" $@.tmp
-	grep -q "^  sg13g2_and2_1 clock_stop (" $@.tmp
+	yosys -q -l build/logic/hq_cal_search_synth.log -p '$(SEARCH_SCRIPT)'
+	@$(call COUNT,hq_cal_search,) build/logic/hq_cal_search_stat.txt
 	mv $@.tmp $@
 
-# the gates as a SPICE subcircuit on the kit's standard cells, for the transistor-level benches
+# the clock's stop, two clock gates and 16 isolation ANDs
+build/logic/hq_cal_gates.v: rtl/hq_cal.sv Makefile
+	mkdir -p build/logic
+	grep -q "^    hq_cal_search search ($$" rtl/hq_cal.sv || \
+	    { echo "hq_cal: the search is instantiated with parameters, or not at all"; exit 1; }
+	yosys -q -l build/logic/hq_cal_synth.log -p '$(TOP_SCRIPT)'
+	@$(call COUNT,hq_cal,sg13g2_lgcp_1:2 sg13g2_and2_1:17 hq_cal_search:1) build/logic/hq_cal_stat.txt
+	grep -q "^  sg13g2_lgcp_1 clock_gate (" $@.tmp
+	grep -q "^  sg13g2_lgcp_1 code_gate (" $@.tmp
+	grep -q "^  sg13g2_and2_1 clock_stop (" $@.tmp
+	for line in $$(seq 0 15); do grep -q "^  sg13g2_and2_1 \\\\isolation\[$$line\]\.gate  (" $@.tmp || \
+	    { echo "hq_cal: isolation gate $$line is missing"; exit 1; }; done
+	grep -q "^  hq_cal_search search (" $@.tmp
+	mv $@.tmp $@
+
+# the gates as SPICE subcircuits on the kit's standard cells, for the transistor-level benches: the
+# search as its own subcircuit, supplied through the top's vdd_search port
 gates: build/logic/hq_cal_gates.spice
 
-build/logic/hq_cal_gates.spice: tools/gates_spice.py build/logic/hq_cal_gates.v
-	$(PYTHON) tools/gates_spice.py build/logic/hq_cal_gates.v \
+build/logic/hq_cal_gates.spice: tools/gates_spice.py build/logic/hq_cal_gates.v build/logic/hq_cal_search_gates.v
+	$(PYTHON) tools/gates_spice.py build/logic/hq_cal_gates.v --block build/logic/hq_cal_search_gates.v \
+	    --supply search=vdd_search \
 	    --cells $(STDCELL)/spice/sg13g2_stdcell.spice --subckt hq_cal_gates --out $@
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the corners that size the cells

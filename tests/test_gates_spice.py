@@ -109,6 +109,105 @@ def test_bad_netlists(cells, old, new, message):
         typed(text.replace(old, new, 1), cells)
 
 
+# BLOCKS AND SUPPLIES
+
+def typed_top(text, cells, supplies=None, blocks=None):
+    if blocks is None:
+        block = gates_spice.parse((CASES / "gates_small.v").read_text())
+        blocks = {"small": gates_spice.block_pins(block)}
+    return gates_spice.spice(gates_spice.parse(text), cells, "top", "top.v", blocks=blocks,
+                             supplies={"part": "vdd_part"} if supplies is None else supplies)
+
+
+def test_block_pins():
+    block = gates_spice.parse((CASES / "gates_small.v").read_text())
+    assert gates_spice.block_pins(block) == [("clk", 1), ("rst_n", 1), ("d", 2), ("sel", 1), ("q", 1),
+                                             ("y", 2), ("vdd", 1), ("vss", 1)]
+
+
+def test_block_and_supply(cells):
+    text = typed_top((CASES / "gates_top.v").read_text(), cells)
+    lines = lines_of(text)
+
+    # the supply node is a port ahead of vdd, and goes to the block's vdd pin only
+    assert ".subckt top clk rst_n d1 d0 en q y1 y0 vdd_part vdd vss" in text.splitlines()
+    assert lines["Xpart"] == "Xpart clk rst_n d0 d1 sel q y1 y0 vdd_part vss small"
+    assert lines["Xhold"] == "Xhold sel en rst_n vdd vss sg13g2_and2_1"
+
+    # the block's pins count in the wire loads, and the supply node has none
+    loads = {line.split()[1]: line.split()[4] for line in text.splitlines() if line.startswith("Xw")}
+    assert loads["sel"] == "c=2f"
+    assert loads["d1"] == "c=2f"
+    assert "vdd_part" not in loads
+
+
+def test_blocks_on_the_command_line(tmp_path):
+    out = tmp_path / "top.spice"
+    subprocess.run([sys.executable, SCRIPT, CASES / "gates_top.v", "--block", CASES / "gates_small.v",
+                    "--supply", "part=vdd_part", "--cells", KIT_CELLS, "--subckt", "top", "--out", out],
+                   check=True, capture_output=True)
+    lines = out.read_text().splitlines()
+    subckts = [line.split()[1] for line in lines if line.startswith(".subckt")]
+    assert subckts == ["small", "top"]
+    assert sum(line.startswith(".include") for line in lines) == 1
+    assert ".subckt small clk rst_n d1 d0 sel q y1 y0 vdd vss" in lines
+    assert ".ends small" in lines and ".ends top" in lines
+    assert "gates_top.v and " in lines[0] and lines[0].endswith("gates_small.v; do not edit.")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".d({ d[0], d[1] }),", ".d(d[0]),", "pin d of part takes 1 bits, not 2"),
+    ("    .sel(sel),\n", "", "sel of part is unconnected"),
+    (".sel(sel),", ".sel(sel), .vdd(en),", "power pin vdd"),
+    (".sel(sel),", ".sel(sel), .en(en),", "small has no pin en"),
+])
+def test_bad_block_instances(cells, old, new, message):
+    text = (CASES / "gates_top.v").read_text()
+    assert old in text
+    with pytest.raises(gates_spice.NetlistError, match=message):
+        typed_top(text.replace(old, new, 1), cells)
+
+
+def test_missing_block(cells):
+    with pytest.raises(gates_spice.NetlistError, match="cell small of part is not in the kit's spice"):
+        typed_top((CASES / "gates_top.v").read_text(), cells, blocks={})
+
+
+@pytest.mark.parametrize("supplies, message", [
+    ({"parts": "vdd_part"}, "there is no instance parts"),
+    ({"part": "sel"}, "taken by a net"),
+    ({"part": "vdd"}, "taken by a net"),
+    ({"part": "vdd part"}, "not a node name"),
+])
+def test_bad_supplies(cells, supplies, message):
+    with pytest.raises(gates_spice.NetlistError, match=message):
+        typed_top((CASES / "gates_top.v").read_text(), cells, supplies=supplies)
+
+
+def test_block_named_as_a_kit_cell(cells):
+    block = gates_spice.parse((CASES / "gates_small.v").read_text())
+    with pytest.raises(gates_spice.NetlistError, match="name of a kit cell"):
+        typed_top((CASES / "gates_top.v").read_text(), cells,
+                  blocks={"sg13g2_inv_1": gates_spice.block_pins(block)})
+
+
+def test_garbled_block_fails_loudly(tmp_path):
+    out = tmp_path / "top.spice"
+    result = subprocess.run([sys.executable, SCRIPT, CASES / "gates_top.v", "--block", CASES / "gates_garbled.v",
+                             "--cells", KIT_CELLS, "--subckt", "top", "--out", out], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "line 8" in result.stderr
+    assert not out.exists()
+
+
+def test_malformed_supply_option(tmp_path):
+    with pytest.raises(SystemExit):
+        gates_spice.main([str(CASES / "gates_top.v"), "--block", str(CASES / "gates_small.v"),
+                          "--supply", "part", "--cells", str(KIT_CELLS), "--subckt", "top",
+                          "--out", str(tmp_path / "top.spice")])
+    assert not (tmp_path / "top.spice").exists()
+
+
 def test_command_line_fails_loudly(tmp_path):
     out = tmp_path / "small.spice"
     result = subprocess.run([sys.executable, SCRIPT, CASES / "gates_unknown_cell.v", "--cells", KIT_CELLS,

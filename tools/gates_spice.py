@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Type out a flat gate-level Verilog netlist from Yosys as a SPICE subcircuit on the kit's cells."""
+"""Type out gate-level Verilog netlists from Yosys as SPICE subcircuits on the kit's cells.
+
+A block synthesised on its own (--block) is typed out as a subcircuit ahead of the top, which
+instantiates it with its ports bit by bit and then vdd vss. --supply gives one instance of the top
+a supply node of its own, which becomes a port of the top ahead of vdd.
+"""
 
 import argparse
 import pathlib
@@ -37,6 +42,12 @@ def cell_pins(text):
         if len(words) >= 2 and words[0].lower() == ".subckt":
             cells[words[1]] = [word for word in words[2:] if "=" not in word]
     return cells
+
+
+def block_pins(module):
+    """[(port, bits)] of a block in the order of its subcircuit, vdd and vss last."""
+    pins = [(port, len(bits_of(module, ("net", port, None, 0)))) for port in module["ports"]]
+    return pins + [("vdd", 1), ("vss", 1)]
 
 
 # TOKENS
@@ -290,8 +301,17 @@ class Nets:
 
 # SPICE
 
-def spice(module, cells, subckt, source, include=None):
-    """Text of the subcircuit: kit cells by name, pins in the order of each .subckt line."""
+def spice(module, cells, subckt, source, include=None, blocks=None, supplies=None):
+    """Text of the subcircuit: kit cells by name, pins in the order of each .subckt line.
+
+    blocks maps a subcircuit of our own to its [(pin, bits)], and supplies maps an instance name
+    to the node that takes the place of vdd on it.
+    """
+    blocks = blocks or {}
+    supplies = supplies or {}
+    for block in blocks:
+        if block in cells:
+            raise NetlistError(f"block {block} has the name of a kit cell")
     port_bits = []
     for port in module["ports"]:
         if port not in module["directions"]:
@@ -314,6 +334,19 @@ def spice(module, cells, subckt, source, include=None):
         if node in names and names[node] != bit or node in POWER_PINS.values():
             raise NetlistError(f"net {bit[0]} gives the node {node}, which is taken")
         names[node] = bit
+
+    # supply nodes of single instances, ports ahead of vdd
+    instances = {instance["name"] for instance in module["instances"]}
+    supply_nodes = []
+    for name, node in supplies.items():
+        if name not in instances:
+            raise NetlistError(f"supply {node}: there is no instance {name}")
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", node):
+            raise NetlistError(f"supply {node} of {name} is not a node name")
+        if node.lower() in names or node.lower() in POWER_PINS.values() or node.lower() in TIE_NODES.values():
+            raise NetlistError(f"supply {node} of {name} is taken by a net")
+        if node not in supply_nodes:
+            supply_nodes.append(node)
 
     nets = Nets()
     for bit in all_bits:
@@ -361,30 +394,41 @@ def spice(module, cells, subckt, source, include=None):
         if node_name(name, None).lower() in instance_names:
             raise NetlistError(f"line {instance['line']}: instance name {name} is taken")
         instance_names.add(node_name(name, None).lower())
-        if cell not in cells:
+        if cell in blocks:
+            order = blocks[cell]
+        elif cell in cells:
+            order = [(pin, 1) for pin in cells[cell]]
+        else:
             raise NetlistError(f"line {instance['line']}: cell {cell} of {name} is not in the kit's spice")
-        order = cells[cell]
-        signal_pins = [pin for pin in order if pin not in POWER_PINS]
+        power = {pin: node for pin, node in POWER_PINS.items()}
+        if cell in blocks:
+            power = {"vdd": "vdd", "vss": "vss"}
+        widths = dict(order)
+        signal_pins = [pin for pin, _ in order if pin not in power]
         for pin, (_, line) in instance["pins"].items():
-            if pin in POWER_PINS:
+            if pin in power:
                 raise NetlistError(f"line {line}: power pin {pin} of {name} is connected in the netlist")
-            if pin not in order:
+            if pin not in widths:
                 raise NetlistError(f"line {line}: {cell} has no pin {pin} ({name})")
         missing = [pin for pin in signal_pins if pin not in instance["pins"]]
         if missing:
             raise NetlistError(f"line {instance['line']}: pin {', '.join(missing)} of {name} is unconnected")
         nodes = []
-        for pin in order:
-            if pin in POWER_PINS:
-                nodes.append(POWER_PINS[pin])
+        for pin, width in order:
+            if pin in power:
+                node = power[pin]
+                if node == "vdd" and name in supplies:
+                    node = supplies[name]
+                nodes.append(node)
                 continue
             expression, line = instance["pins"][pin]
             bits = flatten(module, expression)
-            if len(bits) != 1:
-                raise NetlistError(f"line {line}: pin {pin} of {name} takes {len(bits)} bits")
-            node = node_of(bits[0])
-            nodes.append(node)
-            pin_count[node] = pin_count.get(node, 0) + 1
+            if len(bits) != width:
+                raise NetlistError(f"line {line}: pin {pin} of {name} takes {len(bits)} bits, not {width}")
+            for bit in bits:
+                node = node_of(bit)
+                nodes.append(node)
+                pin_count[node] = pin_count.get(node, 0) + 1
         lines.append(f"X{node_name(name, None)} {' '.join(nodes)} {cell}")
 
     # tie cells, one for each constant level in use
@@ -406,7 +450,7 @@ def spice(module, cells, subckt, source, include=None):
         loads.append(f"Xw{index} {node} vss cparasitic c={load:g}f")
 
     text = [f"* Generated by tools/gates_spice.py from {source}; do not edit.",
-            f".subckt {subckt} {' '.join(port_nodes)} vdd vss"]
+            f".subckt {subckt} {' '.join(port_nodes + supply_nodes)} vdd vss"]
     if include:
         text[1:1] = [f".include {include}", ""]
     text += ["", "* CELLS"] + lines
@@ -417,22 +461,54 @@ def spice(module, cells, subckt, source, include=None):
     return "\n".join(text)
 
 
+def supply_option(text):
+    name, _, node = text.partition("=")
+    if not name or not node:
+        raise argparse.ArgumentTypeError(f"{text!r} is not INSTANCE=NODE")
+    return name, node
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=pathlib.Path)
     parser.add_argument("--cells", type=pathlib.Path, required=True, help="the kit's standard-cell spice")
     parser.add_argument("--subckt", required=True)
     parser.add_argument("--out", type=pathlib.Path, required=True)
+    parser.add_argument("--block", type=pathlib.Path, action="append", default=[],
+                        help="a gate-level netlist that the top instantiates, typed out ahead of it")
+    parser.add_argument("--supply", type=supply_option, action="append", default=[],
+                        metavar="INSTANCE=NODE", help="a supply node of its own for one instance")
     args = parser.parse_args(argv)
 
     cells = cell_pins(args.cells.read_text())
     if not cells:
         raise NetlistError(f"no .subckt in {args.cells}")
+
+    # blocks first, each its own subcircuit named after its module
+    blocks, texts, counts = {}, [], []
+    for path in args.block:
+        block = parse(path.read_text())
+        if block["name"] in blocks or block["name"] == args.subckt:
+            raise NetlistError(f"{path}: the subcircuit {block['name']} is there twice")
+        text = spice(block, cells, block["name"], path, blocks=dict(blocks))
+        texts.append("\n".join(text.splitlines()[1:]) + "\n")
+        blocks[block["name"]] = block_pins(block)
+        counts.append(f"{len(block['instances'])} cells in {block['name']}")
+
+    supplies = dict(args.supply)
+    if len(supplies) != len(args.supply):
+        raise NetlistError("an instance is given two supplies")
     module = parse(args.netlist.read_text())
-    text = spice(module, cells, args.subckt, args.netlist, include=args.cells.resolve())
+    source = " and ".join(str(path) for path in [args.netlist] + args.block)
+    text = spice(module, cells, args.subckt, source, include=args.cells.resolve(),
+                 blocks=blocks, supplies=supplies)
+    if texts:
+        lines = text.splitlines()
+        text = "\n".join(lines[:3] + texts + lines[3:]) + "\n"
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
-    print(f"{args.out}: {len(module['instances'])} cells in {args.subckt}")
+    counts.append(f"{len(module['instances'])} cells in {args.subckt}")
+    print(f"{args.out}: {', '.join(counts)}")
 
 
 if __name__ == "__main__":
