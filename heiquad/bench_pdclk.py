@@ -2,8 +2,10 @@
 
 The analog's current comes from the closed-loop deck (the filter on transistors, hq_cal in Icarus
 through d_cosim), the logic's from hq_cal's synthesised netlist on the kit's standard cells with a
-supply of its own; the two are added.
+supply of its own, the search's part behind its header switch; the two are added.
 """
+
+import numpy as np
 
 from heiquad import bench_calloop, measure, sim, wrdata
 
@@ -13,7 +15,11 @@ RESET_END = 100e-9
 # 40 us); nothing switches in it, so 500 ns steps do, with a time point at each clock event.
 ANALOG_STOP = 50e-6
 ANALOG_FROM = 40e-6
-# The logic's nets are all driven, so it settles at once; its current is read over 16 clocks.
+# The logic's nets are all driven, so it settles at once; its current is read over 16 clocks. The
+# search's supply behind the open header is held by leakage alone and would take far longer than
+# the run to settle from a transient start, so pd is high from the operating point, which is then
+# its settled level, and the run fails when vdd_search still moves over the window.
+SETTLED_MV = 1.0
 LOGIC_STOP = 2e-6
 LOGIC_FROM = 1e-6
 LOGIC_STEP = "10n"
@@ -57,6 +63,7 @@ wrdata {name}.txt idd
 LOGIC_DECK = """hq_cal on the kit's standard cells in power-down with its clock running
 .include {header}
 .include {gates}
+.include {supply}
 
 * SUPPLY
 * the logic's own, so that its current is read apart from the filter's
@@ -76,7 +83,8 @@ Rrst crst rst_n 1k
 * FILTER'S SIDE
 * the calibration lines' wire loads of heiquad_cal, and the code pins' gate and wire loads
 Xlogic clk rst_n pd 0 0 0 0 0 0 0 0 0 0 fc6 fc5 fc4 fc3 fc2 fc1 fc0 inj injb az cmp_clk en done fail
-+ vdd_logic 0 hq_cal_gates
++ vdd_search vdd_logic 0 hq_cal_gates
+Xsupply pd vdd_search vdd_logic 0 hq_cal_supply
 Cinj inj 0 15f
 Cinjb injb 0 15f
 Caz az 0 15f
@@ -91,18 +99,20 @@ Cfc1 fc1 0 15f
 Cfc0 fc0 0 15f
 
 .control
-save i(vlogic) i(vclk)
+save i(vlogic) i(vclk) vdd_search
 tran {step} {stop:.6g}
 let idd = -i(vlogic)
 let iclk = -i(vclk)
+let vsearch = v(vdd_search)
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt idd iclk
+wrdata {name}.txt idd iclk vsearch
 .endc
 .end
 """
 
 GATES = sim.ROOT / "build" / "logic" / "hq_cal_gates.spice"
+SUPPLY = sim.ROOT / "spice" / "hq_cal_supply.spice"
 
 
 def analog_current(folder):
@@ -123,21 +133,36 @@ def logic_current(folder):
     if not GATES.is_file():
         raise sim.SimError(f"{GATES} is missing: run make first")
     name = "pdclk_logic"
-    deck = LOGIC_DECK.format(header=sim.env_path("SIGNOFF_HEADER"), gates=GATES, edge=EDGE,
+    deck = LOGIC_DECK.format(header=sim.env_path("SIGNOFF_HEADER"), gates=GATES, supply=SUPPLY, edge=EDGE,
                              high=CLOCK / 2 - EDGE, period=CLOCK, reset=RESET_END,
                              reset_edge=RESET_END + EDGE, step=LOGIC_STEP, stop=LOGIC_STOP, name=name)
     sim.run(deck, folder / name, name)
-    data = wrdata.read_wrdata(folder / name / f"{name}.txt", ["idd", "iclk"])
+    data = wrdata.read_wrdata(folder / name / f"{name}.txt", ["idd", "iclk", "vsearch"])
     supply = measure.window_average(data["time"], data["idd"], LOGIC_FROM, LOGIC_STOP)
     driver = measure.window_average(data["time"], data["iclk"], LOGIC_FROM, LOGIC_STOP)
-    return supply, driver
+
+    search, drift = search_supply(data["time"], data["vsearch"], LOGIC_FROM, LOGIC_STOP)
+    return supply, driver, search, data["vsearch"][0], drift
+
+
+def search_supply(time, level, t0, t1):
+    """vdd_search's mean over the window and its change across it in mV; a level still moving fails."""
+    search = measure.window_average(time, level, t0, t1)
+    start, end = np.interp([t0, t1], time, level)
+    drift = 1e3 * (end - start)
+    if not abs(drift) < SETTLED_MV:
+        raise measure.MeasureError(f"vdd_search moved {drift:.3f} mV over the window, so the logic's "
+                                   f"current is not settled")
+    return search, drift
 
 
 def main():
     folder = sim.signoff_dir()
     analog = analog_current(folder)
-    logic, driver = logic_current(folder)
+    logic, driver, search, search_op, drift = logic_current(folder)
     print(f"* the clock driver's own current into clk: {1e9 * driver:.3f} nA (the receiver's, not counted)")
+    print(f"* vdd_search: {1e3 * search_op:.3f} mV at the operating point, moving {drift:.4f} mV over the window")
+    print(f"vdd_search_mv = {1e3 * search:.3f}")
     print(f"idd_analog_na = {1e9 * analog:.3f}")
     print(f"idd_logic_na = {1e9 * logic:.3f}")
     print(f"idd_total_na = {1e9 * (analog + logic):.3f}")
