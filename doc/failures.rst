@@ -427,6 +427,54 @@ cal_en = 0 floats there too. With hq_cmp's first zeroing switches held open by h
 the project, tt), XCMP came out at 3.08 fF and 0.053 nS a side and the model's fp was within
 0.0014%.
 
+Clock-gating cell in power-down
+-------------------------------
+
+hq_cal first stopped its clock in pd with the kit's clock-gating cell (sg13g2_lgcp_1) alone. The
+cell inverts its clock input twice for its own latch, so with the receiver's 16 MHz clock running
+those two inverters still switched and drew 227 nA at tt (pdclk bench on the synthesised gates),
+against 50 nA for the whole block. A static AND (sg13g2_and2_1, A = clk, B = !pd) now holds the
+clock low ahead of the gating cell, and with B low it draws 0.4 nA.
+
+Leakage of the ungated logic
+----------------------------
+
+With the clock stopped, hq_cal's 266 cells (48 flip-flops) still leaked 38.2 nA at tt and
+1888 nA at ff_hot (operating point with pd high and clk low), so the power-down totals came to
+about 50.6 nA at tt and 2.3 uA at ff_hot against 50 nA and 1 uA. The search (hq_cal_search,
+226 cells, 37 flip-flops) now has its own supply, vdd_search, behind a header switch that pd
+turns off (hq_cal_supply). The always-on top keeps the clock's stop and gates, the release
+synchronizer and the code, done and fail (43 cells, 11 flip-flops). Every line out of the search
+passes an AND with run_n, which pd clears at once and which rises two clocks after pd falls, so
+the search's floating outputs reach neither the filter nor an always-on gate.
+
+- Powered, the search alone leaked 1508 nA at ff_hot, and the always-on top 475 nA with hold
+  multiplexers on the code, done and fail. A second clock gate in their place brought the top to
+  430 nA (operating point, search unpowered).
+- A minimum-length sg13_lv_pmos header leaks 3.3 nA/um at ff_hot. The header is a thick-oxide
+  sg13_hv_pmos at L = 0.4 um, which leaks 12 pA/um there for about nine times the on-resistance a
+  micron.
+- 40 fingers of 5 um let vdd_search dip 66 mV (6.1% of 1.08 V) at the clock edges at ss_cold,
+  with peaks of 0.56 mA, since the search's own capacitance holds little charge. 120 fingers
+  (600 um, about 41 ohm) dip 32 mV (3.0%) at peaks of 0.90 mA (gates with the wake count running
+  for 1 us, 14 clock edges, outside signoff).
+
+``signoff sim signoff/heiquad.toml pdclk`` at each corner (filter schematic, synthesised gates) then reads:
+
+========== =============== =========== ========== ==========
+corner     vdd_search, mV  filter, nA  logic, nA  total, nA
+========== =============== =========== ========== ==========
+tt         4.34            12.24       8.08       20.32
+ss_cold    92.4            0.84        0.85       1.69
+ff_hot     2.48            441.63      438.69     880.32
+========== =============== =========== ========== ==========
+
+vdd_search behind the open header falls through leakage alone, far slower than the bench's
+2 us. The run therefore starts with pd high at the operating point, and fails when vdd_search
+moves by 1 mV or more over the 1 us window. It moved by 0.0000, -0.097 and 0.0000 mV at tt,
+ss_cold and ff_hot, and the operating point was found by gmin stepping at tt and ff_hot and by
+source stepping at ss_cold.
+
 CI time
 -------
 
