@@ -459,7 +459,8 @@ the search's floating outputs reach neither the filter nor an always-on gate.
   (600 um, about 41 ohm) dip 32 mV (3.0%) at peaks of 0.90 mA (gates with the wake count running
   for 1 us, 14 clock edges, outside signoff).
 
-``signoff sim signoff/heiquad.toml pdclk`` at each corner (filter schematic, synthesised gates) then reads:
+``signoff sim signoff/heiquad.toml pdclk`` at each corner (filter schematic, synthesised gates)
+then reads:
 
 ========== =============== =========== ========== ==========
 corner     vdd_search, mV  filter, nA  logic, nA  total, nA
