@@ -192,9 +192,9 @@ With pd = 1 the bias cell holds iref at vss, clamps every NMOS gate line (nref, 
 and vcase through its resistor) to vss and every PMOS gate line (pm, vload, pf) to vdd, pulls vcm
 and vcml to vss and opens a PMOS switch (0.4 to 0.65 kohm when on) at the top of the CM divider,
 the one static path that no gate line closes. The transconductors, both CM amplifiers and the
-calibration cells hang on these lines and draw only leakage. The outputs are not driven. The
-codes are levels held outside, so they survive power-down. The receiver switches iref off with
-the same signal.
+calibration cells hang on these lines and draw only leakage. The outputs are not driven. The fp
+code is held by hq_cal and the Q code outside, so both survive power-down. The receiver switches
+iref off with the same signal. hq_cal's own power-down is in the Calibration section.
 
 =================================== ============ ======= ======= ======= ======
 figure                              limit        tt      ss_cold ff_hot  run
@@ -417,9 +417,39 @@ At a fixed code fp drifts by about 0.14%/K, so the receiver recalibrates after a
 change of about 7 K, before the drift uses up the 1% left between a calibrated code and the
 2% limit. A calibration takes 70 us and can run whenever the front end is quiet.
 
-PDCLK_TEXT
+In power-down with the receiver's clock running, a static AND holds hq_cal's clock low at its
+input, and the search (hq_cal_search, 226 cells, 37 flip-flops) loses its supply: a thick-oxide
+PMOS header (hq_cal_supply, 600 um at L = 0.4 um) feeds vdd_search from vdd and is off while pd is
+high. The always-on part (43 cells, 11 flip-flops) holds the code, done and fail, the release
+synchronizer and the clock gates, and passes every line out of the search through an AND with
+run_n, which pd clears at once and which rises two clocks after pd falls. The code therefore
+survives power-down. The pdclk bench adds the filter's supply current from the closed-loop deck
+in pd (from 40 to 50 us, with the clock running from 1 us) to hq_cal's from its synthesised gates
+on the kit's standard cells behind the header, with pd high from the operating point and the
+clock at 16 MHz, over 16 clocks. Run (8):
 
-SYNTH_TEXT
+=================================== ============ ========= ========= =========
+figure                              limit        tt        ss_cold   ff_hot
+=================================== ============ ========= ========= =========
+filter, pd = 1, iref off (nA)                    12.24     0.84      441.6  
+hq_cal, pd = 1, clk at 16 MHz (nA)               8.08      0.85      438.7  
+total (nA)                          50 at tt,    20.32     1.69      880.3  
+                                    1000
+vdd_search in pd (mV)                            4.3       92.4      2.5    
+=================================== ============ ========= ========= =========
+
+Without the header the logic leaked 38.2 nA at tt and 1888 nA at ff_hot, and with the kit's
+clock-gating cell alone at the input its clock inverters drew 227 nA at tt (doc/failures.rst).
+In operation the header's 41 ohm let vdd_search dip 32 mV (3.0%) at the clock edges at ss_cold
+with the wake count running (gates on transistors over 14 clock edges, outside signoff); a search
+was not run on the gates at transistor level.
+
+``make synth`` maps hq_cal onto sg13g2_stdcell with Yosys (typical library): the search alone,
+then the always-on top with the search as a black box. The top is 43 cells with 11 flip-flops,
+two clock-gating cells, the clock's stop and 16 isolation gates; the search is 226 cells with 37
+flip-flops. ``make gates`` types both out as SPICE subcircuits on the kit's cells for the pdclk
+bench (``tools/gates_spice.py``, 1 fF a net and 0.5 fF a pin of estimated wiring). The OpenROAD
+flow, with its timing at 16 MHz, comes with the drawing of the whole macro.
 
 Offsets and errors before and after tuning
 ------------------------------------------

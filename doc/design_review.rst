@@ -168,10 +168,13 @@ C4   low      the cal bench solved its operating point     cal_en rises with the
                                                            with every level low                   logic raises cal_en with inj and az
                                                                                                   (logic bench, case edges); the cal
                                                                                                   record
-C5   medium   40 clock pins at 16 MHz in power-down draw   hq_cal gates its own clock with pd at  rows pd_clk_current (1 uA) and
-              about 2.4 uA against the 1 uA budget         its input through the kit's            pd_clk_current_tt (50 nA), pdclk
-                                                           sg13g2_lgcp_1                          bench: the filter and the synthesised
-                                                                                                  hq_cal on transistors in pd with clk
-                                                                                                  at 16 MHz; the logic bench's case idle
-                                                                                                  watches the gated clock in pd
+C5   medium   40 clock pins at 16 MHz in power-down draw   a static AND stops clk at hq_cal's     rows pd_clk_current (1 uA) and
+              about 2.4 uA against the 1 uA budget         input in pd, ahead of the kit's        pd_clk_current_tt (50 nA), pdclk
+                                                           sg13g2_lgcp_1 (whose own clock         bench: the filter from the closed-loop
+                                                           inverters drew 227 nA at tt); the      deck and the synthesised hq_cal on
+                                                           search runs from a supply that a       transistors behind its header, in pd
+                                                           thick-oxide PMOS header cuts in pd,    with clk at 16 MHz; the logic bench's
+                                                           since the ungated logic leaked 1.9 uA  cases idle and pd watch both clocks
+                                                           at ff_hot; code, done and fail stay
+                                                           on vdd behind isolation gates
 ==== ======== ============================================ ====================================== ======================================

@@ -137,7 +137,10 @@ hours:
 
 - Power-down: with pd = 1 hq_bias holds iref at vss, clamps every NMOS gate line to vss and every
   PMOS gate line to vdd, pulls vcm to vss and opens a PMOS switch at the top of the CM divider.
-  The codes are held outside. The static paths from vdd to vss are listed in spice/hq_bias.spice.
+  The static paths from vdd to vss are listed in spice/hq_bias.spice. hq_cal holds the fp code
+  in always-on flip-flops, stops its clock at its input with a static AND, and cuts its search's
+  supply with a thick-oxide PMOS header (spice/hq_cal_supply.spice), so the code survives pd and
+  the whole IP stays within the power-down budget with the receiver's clock running.
 - Calibration cells: hq_calinj sinks a quarter of a tail finger from bpp in the first half of
   each 500 ns period (inj) and from bpn in the second (injb), so LP carries about 30 mV. hq_cmp
   couples LP through 24 fF a side into a two-stage preamplifier that stores its offsets while az
@@ -151,9 +154,8 @@ hours:
   for the filter to settle to a tenth of a code (20 periods at the MSB down to 7 at the LSB), then
   takes rounds of six decisions and keeps the bit on a majority of 1; a tied round is retried up
   to four times, and fail rises with done when a bit always ties or the code ends within 2 of an
-  end. Without ties a calibration takes 139 periods, 69.5 us. In pd a static AND stops the clock
-  at hq_cal's input, and the kit's clock-gating cell stops the search's clock between
-  calibrations. Its Icarus testbench (benches/hq_cal_tb.sv) checks every target code, manual,
+  end. Without ties a calibration takes 139 periods, 69.5 us. The kit's clock-gating cell stops
+  the search's clock between calibrations. Its Icarus testbench (benches/hq_cal_tb.sv) checks every target code, manual,
   reset, pd and start in the middle of a search, a stopped clock, the fail cases and the idle
   state, and `make` synthesises it with Yosys onto sg13g2_stdcell. The closed loop (calloop
   bench) runs heiquad_cal on transistors with hq_cal in Icarus through d_cosim. The datasheet's
