@@ -129,6 +129,10 @@ Each figure names the run that made it and what was simulated:
    are from this run. Against run (5): fp, tuned, 1.998 to 2.005 MHz, Q 7.05 to 8.47, the node
    gains -1.13 to +0.63 dB, HD3 -56.2 dBc or less, tune_high back at 2.804 MHz, and the model's
    fp and Q errors back at 0.0016% and 0.033% or less.
+7. ``signoff run signoff/heiquad.toml`` inside ``.ci/run`` on a clean clone of commit 9ff93aa,
+   started 2026-12-25 04:00 UTC, cells as in (6), with hq_cal closing the loop (calloop), its
+   decision noise (calnoise), its power-down with the clock running (pdclk) and its testbench
+   (logic). The README's Results table and the Calibration section are from this run.
 
 Performance
 -----------
@@ -388,23 +392,31 @@ The calloop bench runs heiquad_cal on transistors from start to done, then .ac a
 ended on with cal_en = 0 in the same command. Start is raised 3 us after reset, with the logic's
 wake clocked ten times faster until 2.5 us, so the time from start to done is the search's own.
 The tone is read over 8 periods from 12 us after done, with clk running and the input quiet.
-Run (7), and the dies and crossings from the records:
+Run (7), on transistors with hq_cal in Icarus:
 
-==================================== ============ ========= ========= ========= ============ ============
-figure                               limit        tt        ss_cold   ff_hot    3 dies,      crossings
-                                                                                ss_cold
-==================================== ============ ========= ========= ========= ============ ============
-final code (trim's code)                          32 (32)   44 (45)   22 (22)   DIES_CODE    CROSS_CODE
-distance to the trim's code          1 or less    0         1         0         DIES_OFF     CROSS_OFF
-fp at the final code (MHz)           1.96 to 2.04 2.0004    1.9946    1.9977    DIES_FP      CROSS_FP
-time from start to done (us)         100 or less  69.56     69.56     69.56     DIES_TIME    CROSS_TIME
-sampling skew (ns)                   3 or less    0.152     0.161     0.170     DIES_SKEW    CROSS_SKEW
-LP amplitude, last three bits (mV)   20 to 45     29.0-30.2 24.0-24.4 28.5-32.0 DIES_AMP     CROSS_AMP
-2.0 MHz tone after done (uV)         20 or less   1.10      0.17      1.47                   CROSS_TONE
-done, fail                           1, 0         1, 0      1, 0      1, 0      DIES_DONE    CROSS_DONE
-==================================== ============ ========= ========= ========= ============ ============
+==================================== ============ ========= ========= ========= ==================
+figure                               limit        tt        ss_cold   ff_hot    3 dies, ss_cold
+==================================== ============ ========= ========= ========= ==================
+final code (trim's code)                          32 (32)   44 (45)   22 (22)   trim's on each
+distance to the trim's code          1 or less    0         1         0         0, 0, 0
+fp at the final code (MHz)           1.96 to 2.04 2.0004    1.9946    1.9977    1.9960 to 2.0010
+time from start to done (us)         100 or less  69.56     69.56     69.56     69.56 on each
+sampling skew (ns)                   3 or less    0.152     0.161     0.172     0.143 to 0.172
+LP amplitude, last three bits (mV)   20 to 45     29.0-30.2 24.0-24.4 28.5-32.0 23.0 to 25.5
+2.0 MHz tone after done (uV)         20 or less   1.10      0.17      1.47
+done, fail                           1, 0         1, 0      1, 0      1, 0      1, 0 on each
+==================================== ============ ========= ========= ========= ==================
 
-DIES_TEXT
+The deck's gmin 1e-10 and 1 Tohm to ground at every node, which three of the 20 record dies
+needed (doc/failures.rst), left the three corners' figures where gmin 1e-11 had put them (skew and
+amplitude within 0.002 ns and 0.01 mV). A run takes about 7 minutes of one core: trim search 20 to
+40 s, transient 6 to 6.6 minutes, and the .ac at the end.
+
+The record of 20 dies at ss_cold (doc/records.rst) ended within one code of each die's trim code
+(15 on it), with fp 1.9919 to 2.0071 MHz, skew 0.216 ns or less and LP 21.8 to 26.7 mV; one die
+tied a round at LP's -0.08 mV and took 72.56 us. At the five crossings (doc/crossings.rst) fp came
+to 1.9865 to 2.0055 MHz, the code was the trim's or one below it, and the tone stayed at 3.1 uV
+or less.
 
 .. image:: calibration.png
 
@@ -426,16 +438,16 @@ run_n, which pd clears at once and which rises two clocks after pd falls. The co
 survives power-down. The pdclk bench adds the filter's supply current from the closed-loop deck
 in pd (from 40 to 50 us, with the clock running from 1 us) to hq_cal's from its synthesised gates
 on the kit's standard cells behind the header, with pd high from the operating point and the
-clock at 16 MHz, over 16 clocks. Run (8):
+clock at 16 MHz, over 16 clocks. Run (7):
 
 =================================== ============ ========= ========= =========
 figure                              limit        tt        ss_cold   ff_hot
 =================================== ============ ========= ========= =========
-filter, pd = 1, iref off (nA)                    12.24     0.84      441.6  
-hq_cal, pd = 1, clk at 16 MHz (nA)               8.08      0.85      438.7  
-total (nA)                          50 at tt,    20.32     1.69      880.3  
+filter, pd = 1, iref off (nA)                    12.24     0.84      441.6
+hq_cal, pd = 1, clk at 16 MHz (nA)               8.08      0.85      438.7
+total (nA)                          50 at tt,    20.32     1.69      880.3
                                     1000
-vdd_search in pd (mV)                            4.3       92.4      2.5    
+vdd_search in pd (mV)                            4.3       92.4      2.5
 =================================== ============ ========= ========= =========
 
 Without the header the logic leaked 38.2 nA at tt and 1888 nA at ff_hot, and with the kit's

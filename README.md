@@ -32,7 +32,7 @@ The numbers are unit fingers of one transconductor cell at one current density. 
 is a static level (0 or vdd). The CM reference vcm is a pin, for the driving stage.
 
 The datasheet (doc/datasheet.rst) gives the operating conditions, the ports, how the filter is
-tuned, every row at the corners and crossings with the run that made it, the offsets and errors
+tuned, every row at the corners and crossings with the run that made it, the calibration, the offsets and errors
 before and after tuning, the noise with and without XG4, the model and the layout.
 
 The typical codes are fc_typ = 32 (what the trim search finds at tt) and qc_typ = 7 (the middle of
@@ -41,11 +41,14 @@ the Q code, which centres Q over the corners and the crossings), in benches/code
 ## Results
 
 Every figure below is from one run of `signoff run signoff/heiquad.toml` inside `.ci/run` on a
-clean clone of commit 14b4453 (2026-12-24, started 23:18 UTC). Its failing rows stand on
-signoff/pending, so the run ends in SIGNOFF OPEN, which is not a sign-off. The five drawn cells
-are simulated from their Magic extraction, and hq_bias, hq_ota_damp, hq_calinj and hq_cmp from
-their schematics. signoff labels such a mixed netlist "schematic" in its table and values.csv.
-Every row is judged with the power-down switches and both calibration cells in place (en = 0).
+clean clone of commit 9ff93aa (2026-12-25, started 04:00 UTC, 1123 s on 8 cores, 131.9
+CPU-minutes). Its failing rows stand on signoff/pending, so the run ends in SIGNOFF OPEN, which
+is not a sign-off. The five drawn cells are simulated from their Magic extraction, and hq_bias,
+hq_ota_damp, hq_calinj and hq_cmp from their schematics. signoff labels such a mixed netlist
+"schematic" in its table and values.csv. Every row is judged with the power-down switches and
+both calibration cells in place (en = 0). The closed-loop rows run hq_cal in Icarus through
+d_cosim against the filter on transistors, and the power-down rows with the clock running add
+hq_cal's synthesised gates on the kit's standard cells.
 The full per-corner values are in build/signoff/heiquad/spec/values.csv after a run.
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -69,14 +72,19 @@ The full per-corner values are in build/signoff/heiquad/spec/values.csv after a 
 | peak margin over 10 mismatch dies (project row, mV) | 0 or more | | | -21.4 to -3.4 | missed |
 | bias cells' margin, fc 0 and 127, qc 0 and 15 (mV) | 0 or more | 90.1 | 6.7 | 35.5 | met |
 | Q DAC error (project row, %) | 5 or less | 4.09 | 4.34 | 4.05 | met |
-| supply current in power-down, iref off (nA) | 50 at tt, 1000 | 12.2 | 0.8 | 442 | met |
+| supply current in power-down, iref off, filter alone (nA) | 50 at tt, 1000 | 12.2 | 0.8 | 442 | met |
 | wake-up to within 10 mV, fc 0 and 127 (us) | 20 or less | 10.3 | 11.2 | 9.4 | met |
-| calibration decision, wrong at c0 +-1, +-2 | 0 | 0 | 0 | 0 | met |
-| decision change against the trim's code (codes) | 1 or less | 1 | 1 | 1 | met |
-| fp where the decision changes (MHz) | 1.96 to 2.04 | 2.014 | 2.015 | 2.016 | met |
-| the same on 3 mismatch dies at ss_cold | as above | | 0 wrong, change at c0 + 1, 2.008 to 2.011 MHz | | met |
-| sampling skew (ns) | 3 or less | 0.41 | 0.34 | 0.29 | met |
-| LP amplitude in calibration (mV) | 20 to 45 | 28.1 to 30.2 | 23.7 to 24.4 (dies 22.6 to 25.8) | 28.5 to 32.1 | met |
+| calibration: done, fail | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
+| calibration: final code against the trim's (codes) | 1 or less | 0 (fc 32) | 1 (fc 44) | 0 (fc 22) | met |
+| calibration: fp at the final code (MHz) | 1.96 to 2.04 | 2.0004 | 1.9946 | 1.9977 | met |
+| calibration: the same on 3 mismatch dies at ss_cold | as above | | done, no fail, on the trim's code, 1.9960 to 2.0010 MHz | | met |
+| calibration time, start to done (us) | 100 or less | 69.56 | 69.56 (dies 69.56) | 69.56 | met |
+| calibration: sampling skew (ns) | 3 or less | 0.152 | 0.161 (dies 0.172 or less) | 0.172 | met |
+| calibration: LP amplitude, last three bits (mV) | 20 to 45 | 29.0 to 30.2 | 24.0 to 24.4 (dies 23.0 to 25.5) | 28.5 to 32.0 | met |
+| 2.0 MHz tone after done, clk running (uV) | 20 or less | 1.10 | 0.17 | 1.47 | met |
+| a bit decided wrongly half a code from its threshold (per thousand) | 1 or less | 0.0023 | 0.44 | < 0.00005 | met |
+| hq_cal testbench failures (14 cases) | 0 | 0 | | | met |
+| supply current in power-down, clk running into hq_cal (nA) | 50 at tt, 1000 | 20.3 | 1.7 | 880 | met |
 | comparator offset, sigma of 20 dies (mV) | 0.6 or less | 0.39 | | | met |
 | comparator's load on LP, clocked against en = 0 (fF) | 8 or less | 4.16 | 4.53 | 3.62 | met |
 | g3's leftover at the end of az, fc 0, 45, 127 (mV) | 0.1 or less | 0 | 0.0002 | 0 | met |
@@ -92,7 +100,9 @@ The full per-corner values are in build/signoff/heiquad/spec/values.csv after a 
 Slow, 85 C, 1.08 V and fast, -20 C, 1.32 V are run as governing cases (project rows): fp 2.002
 MHz at fc 70, Q 6.75 and 23.5 mV of peak margin at the first, Q 9.43 at the second. The peak
 margin is the least Vds - Vdsat of every signal-path device over the settled cycles of the HD3
-run. The crossings outside CI are recorded in doc/crossings.rst (before the modes were added).
+run. The crossings outside CI are recorded in doc/crossings.rst (the filter's benches before the
+modes were added, the closed loop with them), and the closed loop on 20 mismatch dies at ss_cold in
+doc/records.rst (every die within one code of its trim code, fp 1.992 to 2.007 MHz).
 
 Rows that are not met yet, and every part not built yet, are listed in `signoff/pending`.
 
@@ -107,7 +117,7 @@ writes the plot build/response_tt.png:
 
 The second installs the same packages and passes the tests: pytest on the measurement code, the
 rule measurement on the drawn cells, then `signoff run` on every configuration in signoff/
-(14 minutes on 8 cores and 99 CPU-minutes in the CI run of the Results; pytest and the drawn
+(19 minutes on 8 cores and 132 CPU-minutes in the CI run of the Results; pytest and the drawn
 cells' runs go beside heiquad's and print after it). `.ci/run` calls it, prints the CPU time of
 the whole run and fails above 180 CPU-minutes, so that a 2-core machine ends well inside two
 hours:
@@ -155,9 +165,9 @@ hours:
   takes rounds of six decisions and keeps the bit on a majority of 1; a tied round is retried up
   to four times, and fail rises with done when a bit always ties or the code ends within 2 of an
   end. Without ties a calibration takes 139 periods, 69.5 us. The kit's clock-gating cell stops
-  the search's clock between calibrations. Its Icarus testbench (benches/hq_cal_tb.sv) checks every target code, manual,
-  reset, pd and start in the middle of a search, a stopped clock, the fail cases and the idle
-  state, and `make` synthesises it with Yosys onto sg13g2_stdcell. The closed loop (calloop
+  the search's clock between calibrations. Its Icarus testbench (benches/hq_cal_tb.sv) checks
+  every target code, manual, reset, pd and start in the middle of a search, a stopped clock, the
+  fail cases and the idle state, and `make` synthesises it with Yosys onto sg13g2_stdcell. The closed loop (calloop
   bench) runs heiquad_cal on transistors with hq_cal in Icarus through d_cosim. The datasheet's
   Calibration section has its timing and results.
 
