@@ -32,8 +32,9 @@ The numbers are unit fingers of one transconductor cell at one current density. 
 is a static level (0 or vdd). The CM reference vcm is a pin, for the driving stage.
 
 The datasheet (doc/datasheet.rst) gives the operating conditions, the ports, how the filter is
-tuned, every row at the corners and crossings with the run that made it, the calibration, the offsets and errors
-before and after tuning, the noise with and without XG4, the model and the layout.
+tuned, every row at the corners and crossings with the run that made it, power-down, the
+calibration, the offsets and errors before and after tuning, the noise with and without XG4, the
+model and the layout.
 
 The typical codes are fc_typ = 32 (what the trim search finds at tt) and qc_typ = 7 (the middle of
 the Q code, which centres Q over the corners and the crossings), in benches/codes.inc.
