@@ -139,14 +139,7 @@ def figures_of(data, vdd, use_cmp, first):
         decisions = from_lp
 
     # half the settled current of the first half period
-    current = data["iinj"]
-    halves = np.zeros_like(t, dtype=bool)
-    for start in starts:
-        halves |= (t > start + PERIOD / 8) & (t < start + 3 * PERIOD / 8)
-    settled = float(np.median(current[halves]))
-    if not settled > 0:
-        raise measure.MeasureError(f"the injection carries {settled:.3g} A in its first half period")
-    current_edges = cal.crossings(t, current, settled / 2, rising=True)
+    current_edges, settled = cal.injection_edges(t, data["iinj"], starts, PERIOD)
     opening = cal.crossings(t, data["v(az)"], vdd / 2, rising=False)
     skews = [cal.skew(current_edges, opening, starts, PERIOD, 0.25),
              cal.skew(current_edges, clock_edges, starts, PERIOD, 0.75)]

@@ -136,14 +136,7 @@ def figures_of(data, vdd):
     runs = cal.trials(codes)
 
     # SKEW
-    current = data["iinj"]
-    halves = np.zeros_like(t, dtype=bool)
-    for begin in periods:
-        halves |= (t > begin + PERIOD / 8) & (t < begin + 3 * PERIOD / 8)
-    settled = float(np.median(current[halves]))
-    if not settled > 0:
-        raise measure.MeasureError(f"the injection carries {settled:.3g} A in its first half period")
-    current_edges = cal.crossings(t, current, settled / 2, rising=True)
+    current_edges, _ = cal.injection_edges(t, data["iinj"], periods, PERIOD)
     skews = [cal.skew(current_edges, openings, periods, PERIOD, 0.25),
              cal.skew(current_edges, clocks, deciding, PERIOD, 0.75)]
 

@@ -6,6 +6,7 @@ from heiquad.measure import MeasureError, _array, _increasing, _number, _same_le
 
 __all__ = [
     "crossings",
+    "injection_edges",
     "lp_drops",
     "lp_decisions",
     "q_decisions",
@@ -49,6 +50,22 @@ def crossings(t, v, level, rising=True):
         index = np.flatnonzero(above[:-1] & ~above[1:])
     v0, v1 = v[index], v[index + 1]
     return t[index] + (level - v0) * (t[index + 1] - t[index]) / (v1 - v0)
+
+
+def injection_edges(t, current, starts, period):
+    """Rising edges of the injection's drain current at half its settled value, and that value, the
+    median over T/8 to 3T/8 of every period that starts at starts."""
+    t, current = _series(t, current, "current")
+    period = _number(period, "period", positive=True)
+    halves = np.zeros_like(t, dtype=bool)
+    for start in np.atleast_1d(np.asarray(starts, dtype=float)):
+        halves |= (t > start + period / 8) & (t < start + 3 * period / 8)
+    if not halves.any():
+        raise MeasureError("no sample of the injection's first half period")
+    settled = float(np.median(current[halves]))
+    if not settled > 0:
+        raise MeasureError(f"the injection carries {settled:.3g} A in its first half period")
+    return crossings(t, current, settled / 2, rising=True), settled
 
 
 def _one_edge(edges, lo, hi, name):

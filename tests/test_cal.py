@@ -300,3 +300,46 @@ def test_code_lines_step_the_pins_between_blocks():
         assert code_at(lines, bench_cal.FIRST + (first + 3) * T) == code
         if index:
             assert code_at(lines, bench_cal.FIRST + (begin - 0.5) * T) == blocks[index - 1][0]
+
+
+# ---------------------------------------------------------------- INJECTION EDGES
+
+
+def _square_current(rise_at, period=500e-9, periods=4, high=300e-9, step=1e-9):
+    """A drain current that ramps over 4 ns from 0 to high at rise_at past each period's start and
+    falls at half the period."""
+    t = np.arange(0.0, periods * period, step)
+    phase = np.mod(t, period)
+    on = np.clip((phase - rise_at) / 4e-9, 0.0, 1.0) * (phase < period / 2)
+    return t, high * on
+
+
+def test_injection_edges_known_answer():
+    t, current = _square_current(2e-9)
+    edges, settled = cal.injection_edges(t, current, [0.0, 500e-9], 500e-9)
+    assert settled == pytest.approx(300e-9)
+    # half of 300 nA is reached 2 ns into the 4 ns ramp, 4 ns after each period's start
+    assert edges == pytest.approx(4e-9 + 500e-9 * np.arange(4), abs=1e-12)
+
+
+def test_injection_edges_level_follows_the_settled_current():
+    # a spike at the edge does not move the level: the median of T/8 to 3T/8 is 300 nA
+    t, current = _square_current(2e-9)
+    current = current.copy()
+    current[(t > 6e-9) & (t < 9e-9)] = 3e-6
+    edges, _ = cal.injection_edges(t, current, [0.0], 500e-9)
+    assert edges[0] == pytest.approx(4e-9, abs=1e-12)
+
+
+def test_injection_edges_missing_or_garbled():
+    t, current = _square_current(2e-9)
+    with pytest.raises(MeasureError, match="carries"):
+        cal.injection_edges(t, -current, [0.0], 500e-9)
+    with pytest.raises(MeasureError, match="first half period"):
+        cal.injection_edges(t, current, [10e-6], 500e-9)
+    with pytest.raises(MeasureError):
+        cal.injection_edges(t, current[:-5], [0.0], 500e-9)
+    garbled = current.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        cal.injection_edges(t, garbled, [0.0], 500e-9)
