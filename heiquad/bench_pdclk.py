@@ -12,7 +12,8 @@ from heiquad import bench_calloop, measure, sim, wrdata
 CLOCK = 62.5e-9  # the receiver's 16 MHz
 RESET_END = 100e-9
 # The filter's floating inner nets charge slowly from leakage (the pdcurrent bench reads after
-# 40 us); nothing switches in it, so 500 ns steps do, with a time point at each clock event.
+# 40 us); nothing switches in it, so 500 ns steps do. The clock's events reach only the logic and
+# add no time points (204 over the 50 us).
 ANALOG_STOP = 50e-6
 ANALOG_FROM = 40e-6
 # The logic's nets are all driven, so it settles at once; its current is read over 16 clocks. The
