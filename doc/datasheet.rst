@@ -34,7 +34,7 @@ condition                           min    typ    max    unit
 vdd                                 1.08   1.2    1.32   V
 temperature                         -20    27     85     C
 iref, into the pin                         10            uA
-load on each output, to ground      0      0.25   0.25   pF
+load on each output, to ground      0.25   0.25   0.25   pF
 source resistance, each input side         500           ohm
 input CM, from vcm                  -100          +17    mV
 code pins, static                   0             vdd    V
@@ -42,7 +42,10 @@ code pins, static                   0             vdd    V
 
 Every figure below is taken under these conditions: the driver's two 500 ohm halves return to the
 vcm pin, every output carries 0.25 pF, iref comes from vdd and the code pins are driven through
-1 kohm. The CM loops are also judged with no load.
+1 kohm. The CM loops are also judged with no load; every other row is stated for 0.25 pF on every
+output, and not all of them hold with less. A lighter load raises fp, so the trim picks a lower code, where Q is
+higher (Offsets and errors before and after tuning): with no load, Q exceeds 9.5 at fast, -20 C,
+1.32 V (a run outside the list below).
 
 Ports
 -----
@@ -154,12 +157,12 @@ power, typical codes (uW)           200 or less  161.8                          
 2.0 over 3.0 MHz, typical codes, dB 13 or more   17.1                                   E      1
 2.0 over 3.0 MHz, tuned (dB)        13 or more   17.1    15.7    17.3                   E      1
 kick decay, typical codes           0.1 or less  0.0017  0.0014  0.0010                 E      1
-start-up settling (us)              20 or less   3.4     4.7     3.1                    E      1
+start-up settling (us) [#ramp]_     20 or less   3.4     4.7     3.1                    E      1
 peak margin at the HD3 peak (mV)    0 or more    49.1    75.2    4.9     6.6 or more    E      1, 2
 bias cells' margin (mV)             0 or more    90.2    6.6     35.5    9.96 or more   E      1, 2
 Q DAC error (%)                     5 or less    4.09    4.34    4.05    4.48 or less   E      1, 2
 output noise, 1 to 3 MHz, stretch   300 uV       342     293     377     336 to 370     E      1, 2
-fp at fc 0, stretch (MHz)           1.4 or less  1.390                                  E      1
+fp at fc 0, stretch (MHz) [#fc0]_   1.4 or less  1.390                                  E      1
 fp at fc 127, stretch (MHz)         2.8 or more  2.804                                  E      1
 model fp against transistors (%)    3 or less    0.0015  0.0013  0.0016                 M      1
 model Q against transistors (%)     5 or less    0.023   0.014   0.031                  M      1
@@ -169,12 +172,19 @@ model BP gain (dB)                  0 +-2        +0.26   -1.09   +0.52          
 model LP gain (dB)                  0 +-2        +0.38   -0.98   +0.64                  M      1
 =================================== ============ ======= ======= ======= ============== ====== ====
 
+.. [#ramp] On a 10 us ramp of vdd, iref and the code pins from 0, timed from vdd at 90%; a faster
+   ramp settles later.
+.. [#fc0] Met on the extracted core and missed on the schematic (every cell from its netlist, with
+   the top's estimated wire loads), which the specification names for this row: there fc 0 gives
+   fp above 1.4 MHz (a run outside the list above), since the drawn cells' own wiring is what
+   lowers fp on the extraction. The fc 127 end holds on both.
+
 The mismatch rows run 30 fixed-seed samples at ss_cold with the typical codes (run (1), E):
 every sample has Q between 7.14 and 8.15 (limit 6 to 11) and a kick decay of 0.0027 or less
 (limit 0.1), the sigma of fp is 1.03% (limit 3%), and the node gains lie between -1.38 and
 +0.47 dB (project rows, 0 +-2 dB).
 
-Three figures miss. The peak margin against the 30 mV design target is 4.9 mV at ff_hot, 23.6 mV at
+Four figures miss. The peak margin against the 30 mV design target is 4.9 mV at ff_hot, 23.6 mV at
 slow, 85 C, 1.08 V and 6.6 mV at fast, 85 C, 1.08 V. It is the least Vds - Vdsat over the settled
 cycles of the HD3 run, in XG1's pair, and every signal-path device stays in saturation at every
 corner on the nominal die. It does not hold on every die: with the kit's mismatch models, every one
@@ -187,7 +197,8 @@ The input CM may sit up to 17 mV above vcm before XG4's pair leaves saturation a
 at ff_hot (6.5 mV of margin at +10 mV, -6.0 mV at +25 mV), and at least 100 mV below it at ss_cold
 (11.2 mV of margin left in XG4's tails, fp, gains and HD3 unchanged). These are runs of the HD3
 deck outside the benches with the driver's CM offset, nominal die, fixed code; the lower limit was
-not searched further. The output noise misses the stretch row (see Noise).
+not searched further. The output noise misses its stretch row (see Noise), and fc 0 misses its
+stretch row on the schematic (the note under the table).
 
 Power-down
 ----------

@@ -224,7 +224,9 @@ rose by 1 to 2% (9.27 to 9.43 at fast, -20 C, 1.32 V), the peak margin at ff_hot
 70.3 deg (LP). Every binding row still holds. The stretch row for the top of the tuning range
 did not: fc = 127 gave 2.799 MHz at tt against 2.8 MHz. The fixed part of the fp DAC went from 28
 to 29 units, which lifts the top code to 2.804 MHz and leaves fc = 0 at 1.390 MHz (1.4 MHz or
-less), and fc_typ moved from 33 to 32.
+less), and fc_typ moved from 33 to 32. Both ends were judged on the extracted core alone. On the
+schematic, which the specification names for the row, fc = 0 lies above 1.4 MHz (a run outside
+CI), since the schematic's wire loads are lighter, so the low end stays open (signoff/pending).
 
 A damping cell whose Gm leads
 -----------------------------

@@ -47,9 +47,10 @@ CPU-minutes). Its failing rows stand on signoff/pending, so the run ends in SIGN
 is not a sign-off. The five drawn cells are simulated from their Magic extraction, and hq_bias,
 hq_ota_damp, hq_calinj and hq_cmp from their schematics. signoff labels such a mixed netlist
 "schematic" in its table and values.csv. Every row is judged with the power-down switches and
-both calibration cells in place (en = 0). The closed-loop rows run hq_cal in Icarus through
-d_cosim against the filter on transistors, and the power-down rows with the clock running add
-hq_cal's synthesised gates on the kit's standard cells.
+both calibration cells in place (en = 0), under the datasheet's operating conditions (0.25 pF on
+every output). The closed-loop rows run hq_cal in Icarus through d_cosim against the filter on
+transistors, and the power-down rows with the clock running add hq_cal's synthesised gates on the
+kit's standard cells.
 The full per-corner values are in build/signoff/heiquad/spec/values.csv after a run.
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -65,7 +66,7 @@ The full per-corner values are in build/signoff/heiquad/spec/values.csv after a 
 | 2.0 over 3.0 MHz, typical codes (dB) | 13 or more | 17.1 | | | met |
 | 2.0 over 3.0 MHz, tuned (dB) | 13 or more | 17.1 | 15.6 | 17.3 | met |
 | kick decay, typical codes | 0.1 or less | 0.0017 | 0.0014 | 0.0010 | met |
-| start-up settling (us) | 20 or less | 3.4 | 4.7 | 3.1 | met |
+| start-up settling on a 10 us supply ramp, timed from vdd at 90% (us; a faster ramp settles later) | 20 or less | 3.4 | 4.7 | 3.1 | met |
 | mismatch, 30 samples at ss_cold | Q 6 to 11, fp sigma 3% or less, decay 0.1 or less | | Q 6.93 to 7.82, sigma 0.98%, decay 0.0021 or less | | met |
 | mismatch, node gains (project rows) | 0 +-2 dB | | BP -1.36 to +0.03, LP -1.23 to +0.13 | | met |
 | peak margin at the HD3 peak (project row, mV) | 0 or more | 49.1 | 74.5 | 4.9 | met |
@@ -93,7 +94,7 @@ The full per-corner values are in build/signoff/heiquad/spec/values.csv after a 
 | comparator reset switches' Vgs - Vth, fc 0, 45, 127 (mV) | 150 or more | 220 | 167 | 372 | met |
 | comparator read instant before clk (ns) | 3 or less | 1.46 | 1.24 | 1.33 | met |
 | output noise, 1 to 3 MHz (uV, stretch) | 300 or less | 342 | 293 | 377 | missed |
-| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.390 and 2.804 | | | met |
+| fp at fc = 0 and 127 (MHz, stretch) | 1.4 or less, 2.8 or more | 1.390 and 2.804 | | | fc 127 met; fc 0 met on the extracted core, missed on the schematic (every cell from spice/), which the specification names |
 | model fp against transistors (%) | 3 or less, 0.01 (project row) | 0.0014 | 0.0013 | 0.0016 | met |
 | model Q against transistors (project row, %) | 5 or less | 0.024 | 0.015 | 0.033 | met |
 | model fp (MHz), Q, BP and LP gain (dB) (project rows) | as fp, Q and gains | 2.000, 8.27, +0.26, +0.38 | 2.005, 7.05, -1.12, -1.02 | 1.998, 8.47, +0.51, +0.64 | met |
