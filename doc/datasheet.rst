@@ -43,9 +43,9 @@ code pins, static                   0             vdd    V
 Every figure below is taken under these conditions: the driver's two 500 ohm halves return to the
 vcm pin, every output carries 0.25 pF, iref comes from vdd and the code pins are driven through
 1 kohm. The CM loops are also judged with no load; every other row is stated for 0.25 pF on every
-output, and not all of them hold with less. A lighter load raises fp, so the trim picks a lower code, where Q is
-higher (Offsets and errors before and after tuning): with no load, Q exceeds 9.5 at fast, -20 C,
-1.32 V (a run outside the list below).
+output, and not all of them hold with less. A lighter load raises fp, so the trim picks a lower
+code, where Q is higher (Offsets and errors before and after tuning): with no load, Q exceeds 9.5
+at fast, -20 C, 1.32 V (a run outside the list below).
 
 Ports
 -----
@@ -175,9 +175,8 @@ model LP gain (dB)                  0 +-2        +0.38   -0.98   +0.64          
 .. [#ramp] On a 10 us ramp of vdd, iref and the code pins from 0, timed from vdd at 90%; a faster
    ramp settles later.
 .. [#fc0] Met on the extracted core and missed on the schematic (every cell from its netlist, with
-   the top's estimated wire loads), which the specification names for this row: there fc 0 gives
-   fp above 1.4 MHz (a run outside the list above), since the drawn cells' own wiring is what
-   lowers fp on the extraction. The fc 127 end holds on both.
+   the top's estimated wire loads), which the specification names for this row (a run outside the
+   list above). The fc 127 end holds on both.
 
 The mismatch rows run 30 fixed-seed samples at ss_cold with the typical codes (run (1), E):
 every sample has Q between 7.14 and 8.15 (limit 6 to 11) and a kick decay of 0.0027 or less
